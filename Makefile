@@ -1,0 +1,43 @@
+CARGO ?= cargo
+PYTHON_EXE ?= python3
+PIPLOOM := target/release/piploom
+CELLS := $(notdir $(basename $(wildcard cells/*.toml)))
+GDS := $(CELLS:%=build/gds/%.gds)
+LEF := $(CELLS:%=build/lef/%.lef)
+SPICE := $(CELLS:%=build/spice/%.spice)
+SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs)
+
+.PHONY: all views check test signoff clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: $(GDS) $(LEF) $(SPICE)
+
+$(PIPLOOM): $(SOURCES)
+	$(CARGO) build --release
+	@touch $@
+
+build/gds/%.gds: cells/%.toml $(PIPLOOM)
+	$(PIPLOOM) layout $< build/gds
+
+build/lef/%.lef: cells/%.toml $(PIPLOOM)
+	$(PIPLOOM) lef $< build/lef
+
+build/spice/%.spice: cells/%.toml $(PIPLOOM)
+	$(PIPLOOM) netlist $< build/spice
+
+# CHECKS
+test: views
+	$(CARGO) test --release
+
+signoff: views
+	signoff run signoff/piploom.toml
+
+check: test
+	signoff run signoff/piploom.toml
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

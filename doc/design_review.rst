@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed once before any design work. Eleven faults came out of that review and the plan was fixed for each. This table restates each fault in our terms, with the case that fails, its severity, the fix and the test or run that covers it. Where the part is not built yet, the last column says so and the row in ``signoff/pending`` that keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Fault and failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Trimming only the reference Ra moves the degeneration ratio a = G Rdeg/2 with the RC corner. At ss_hot the tail current must rise 2.5 to 4 times, and at ff_cold the filter's HD3 falls to -36 to -41 dBc.
+     - Blocks supply_current and hd3
+     - Rdeg is tapped like Ra and follows the same TRIM code. The pair is sized with a at or below 0.5.
+     - Not built yet. The rppd array and its taps come with ``res_array``; the supply and hd3 rows stay open as ``piploom:spec:supply_current`` and ``piploom:spec:hd3``.
+   * - R2
+     - Only the ac bench searched the trim, so supply, noise and hd3 would have measured an untrimmed part.
+     - Hides a miss
+     - One shared ``benches/trim.inc`` in the ac, hd3, noise and supply benches, each printing trim_code.
+     - Not built yet. The benches come with the filter.
+   * - R3
+     - ``reset`` in ngspice returns to the corner's ``.temp`` and undoes ``alter``, so a trim search could run at the wrong temperature and lose its code.
+     - Weakens f3db, or a false miss
+     - Each search step runs ``alterparam``, ``reset``, ``option temp=27`` and the analysis. The chosen code is set with ``alterparam`` before a last ``reset``.
+     - Not built yet. The bench test that prints the temperature and an rppd current comes with ``benches/trim.inc``.
+   * - R4
+     - Three bits cannot span 0.78 to 1.28 in steps of 7 %.
+     - Number clash
+     - The code spans 0.80 to 1.25 in steps of 6.6 %.
+     - Not built yet. The trim range test comes with ``res_array`` and the sizing code.
+   * - R5
+     - An area-only Cox holds 21 % of Magic's capacitance at 5 um width, so a spiral's own extracted netlist fails the half-capacitance rule.
+     - Breaks CI for 12 spirals
+     - Cox carries the fringe term of the process specification.
+     - Not built yet. Comes with the inductor's lumped network and the spiral cells.
+   * - R6
+     - ``diff_pair`` had one source rail. In ABBA every A to B boundary then shares a diffusion, so split sources merge and Rdeg is shorted.
+     - Breaks the flow at ota_fd
+     - ``sources = "split"`` breaks the Activ at every A to B boundary and gives each side its own Metal2 source rail.
+     - LVS of ``pair_common_centroid`` (split sources) in ``signoff run signoff/piploom.toml``, and the netlister tests ``split_sources_keep_two_source_nets`` and ``common_sources_share_one_net`` in ``tests/cells.rs``.
+   * - R7
+     - The kit's TM2.bR skips TopMetal2 under IND, and its wide-spacing rules flag only a wide line facing a narrow one.
+     - Breaks CI, or a check that judges nothing
+     - Our rule script judges wide lines against every neighbour, exempts TopMetal2 under IND and says so, and fails when it judges nothing where wide shapes exist.
+     - Not built yet. Comes with ``scripts/rules.py`` and its test shapes.
+   * - R8
+     - No test caught Ls written without mu0, because LVS compares two files that both carry the wrong Ls.
+     - A planted fault goes uncaught
+     - A test reads Ls from the written subcircuit, runs an ngspice ``.ac`` at 10 MHz and holds Im(Z)/w to the Greenhouse value within 2 %.
+     - Not built yet. Comes with the inductor models and the ``ls_without_mu0`` fault.
+   * - R9
+     - CI did not fit 60 minutes on 2 cores.
+     - Breaks CI on a 2-core machine
+     - CI is budgeted at 100 core-minutes, and each landing reports the wall and CPU time of ``.ci/run``.
+     - The closing note of each landing gives the time of ``.ci/run`` from ``/usr/bin/time -v``.
+   * - R10
+     - A 40-sample 3 sigma offset with a true output sigma of 2.7 mV reads above 10 mV in about 5 % of draws per corner.
+     - Blocks offset
+     - The output sigma is budgeted at 2.4 mV at every corner, with an input pair of about 16u by 1u a side.
+     - ``pair_common_centroid`` is drawn at that size (8 fingers of 2 um by 1 um a side) and passes drc, lvs, pex and lef. Its gate area is held to the hand value in ``gate_area_of_the_input_pair_is_sixteen_by_one_a_side``. The offset row stays open as ``piploom:spec:offset`` until the filter is built.
+   * - R11
+     - Half W on one G1 input device moves the filter's HD3 by under 1 dB while HD2 and offset move a lot.
+     - A planted fault is not caught by hd3
+     - The plan no longer claims that hd3 catches it.
+     - Not built yet. The ``half_w_pair_hd3`` fault comes with the filter.

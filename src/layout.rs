@@ -1,0 +1,126 @@
+use std::path::Path;
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint,
+    LefPort, LefShape,
+};
+
+use crate::geometry::{Cell, Nm, Rect};
+
+// GDS
+/// One structure, nanometre database units, fixed dates so that a rebuild
+/// writes the same bytes.
+pub fn gds(cell: &Cell) -> GdsLibrary {
+    let mut structure = GdsStruct::new(&cell.name);
+    structure.dates = fixed_dates();
+    for shape in &cell.shapes {
+        let (layer, datatype) = shape.layer.gds();
+        structure.elems.push(boundary(layer, datatype, &shape.rect));
+    }
+    for port in &cell.ports {
+        let (layer, datatype) = port.layer.pin_gds().expect("ports are on metal");
+        structure.elems.push(boundary(layer, datatype, &port.rect));
+        let centre = GdsPoint::new(
+            ((port.rect.left.0 + port.rect.right.0) / 2) as i32,
+            ((port.rect.bottom.0 + port.rect.top.0) / 2) as i32,
+        );
+        structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: port.net.clone(),
+            layer,
+            texttype: datatype,
+            xy: centre,
+            ..Default::default()
+        }));
+    }
+    let mut library = GdsLibrary::new(&cell.name);
+    library.dates = fixed_dates();
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(structure);
+    library
+}
+
+fn fixed_dates() -> gds21::GdsDateTimes {
+    let moment = chrono::NaiveDate::from_ymd_opt(2000, 1, 1)
+        .and_then(|d| d.and_hms_opt(0, 0, 0))
+        .expect("a valid date");
+    gds21::GdsDateTimes { modified: moment, accessed: moment }
+}
+
+fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
+    let (l, b, r, t) = (rect.left.0 as i32, rect.bottom.0 as i32, rect.right.0 as i32, rect.top.0 as i32);
+    GdsElement::GdsBoundary(GdsBoundary {
+        layer,
+        datatype,
+        xy: GdsPoint::vec(&[(l, b), (r, b), (r, t), (l, t), (l, b)]),
+        ..Default::default()
+    })
+}
+
+pub fn write_gds(cell: &Cell, path: &Path) -> Result<(), String> {
+    gds(cell).save(path).map_err(|e| format!("{}: {e:?}", path.display()))
+}
+
+// LEF
+fn decimal(value: Nm) -> LefDecimal {
+    LefDecimal::new(value.0, 3)
+}
+
+fn lef_rect(rect: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(
+        LefPoint::new(decimal(rect.left), decimal(rect.bottom)),
+        LefPoint::new(decimal(rect.right), decimal(rect.top)),
+    ))
+}
+
+/// A block abstract: each port's metal as its pin, every other metal shape as
+/// an obstruction.
+pub fn lef(cell: &Cell) -> LefLibrary {
+    let bbox = cell.bounding_box().expect("a drawn cell");
+    let mut lef_macro = LefMacro::new(&cell.name);
+    lef_macro.class = Some(LefMacroClass::Block { tp: None });
+    lef_macro.origin = Some(LefPoint::new(decimal(Nm(0)), decimal(Nm(0))));
+    lef_macro.size = Some((decimal(bbox.right), decimal(bbox.top)));
+
+    let mut port_nets: Vec<&str> = cell.ports.iter().map(|p| p.net.as_str()).collect();
+    port_nets.dedup();
+    for net in &port_nets {
+        let mut layers: Vec<LefLayerGeometries> = Vec::new();
+        for shape in cell.shapes.iter().filter(|s| s.net.as_deref() == Some(*net)) {
+            if let Some(name) = shape.layer.lef_name() {
+                push_geometry(&mut layers, name, &shape.rect);
+            }
+        }
+        lef_macro.pins.push(LefPin {
+            name: net.to_string(),
+            direction: Some(LefPinDirection::Inout),
+            ports: vec![LefPort { class: None, layers }],
+            ..Default::default()
+        });
+    }
+    for shape in &cell.shapes {
+        let on_pin = shape.net.as_deref().map_or(false, |n| port_nets.contains(&n));
+        if let (Some(name), false) = (shape.layer.lef_name(), on_pin) {
+            push_geometry(&mut lef_macro.obs, name, &shape.rect);
+        }
+    }
+    let mut library = LefLibrary::new();
+    library.version = Some(LefDecimal::new(58, 1));
+    library.macros.push(lef_macro);
+    library
+}
+
+fn push_geometry(layers: &mut Vec<LefLayerGeometries>, name: &str, rect: &Rect) {
+    match layers.iter_mut().find(|l| l.layer_name == name) {
+        Some(layer) => layer.geometries.push(lef_rect(rect)),
+        None => layers.push(LefLayerGeometries {
+            layer_name: name.to_string(),
+            geometries: vec![lef_rect(rect)],
+            ..Default::default()
+        }),
+    }
+}
+
+pub fn write_lef(cell: &Cell, path: &Path) -> Result<(), String> {
+    lef(cell).save(path).map_err(|e| format!("{}: {e:?}", path.display()))
+}

@@ -1,0 +1,10 @@
+//! Typed cell descriptions compiled into SG13G2 layout, LEF and ngspice views.
+
+pub mod describe;
+pub mod geometry;
+pub mod layout;
+pub mod netlist;
+pub mod pending;
+pub mod report;
+pub mod tech;
+pub mod tiler;

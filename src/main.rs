@@ -1,0 +1,50 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use piploom::{describe, layout, netlist, report, tiler};
+
+const USAGE: &str = "usage: piploom layout|netlist|lef DESCRIPTION OUTPUT_FOLDER\n       piploom report DESCRIPTION";
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    match run(&arguments) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(message) => {
+            eprintln!("{message}");
+            ExitCode::FAILURE
+        }
+    }
+}
+
+fn run(arguments: &[String]) -> Result<(), String> {
+    let (command, description_path) = match arguments {
+        [command, path, ..] => (command.as_str(), Path::new(path)),
+        _ => return Err(USAGE.into()),
+    };
+    let description = describe::load(description_path).map_err(|e| e.to_string())?;
+    let name = description.name().to_string();
+
+    if command == "report" {
+        let cell = tiler::tile(&description);
+        let figures = report::figures(&cell, "B");
+        println!("width_um = {:.3}", figures.width_um);
+        println!("height_um = {:.3}", figures.height_um);
+        println!("gate_area_um2 = {:.4}", figures.gate_area_um2);
+        return Ok(());
+    }
+
+    let folder = match arguments {
+        [_, _, folder] => PathBuf::from(folder),
+        _ => return Err(USAGE.into()),
+    };
+    std::fs::create_dir_all(&folder).map_err(|e| format!("{}: {e}", folder.display()))?;
+    match command {
+        "layout" => layout::write_gds(&tiler::tile(&description), &folder.join(format!("{name}.gds"))),
+        "lef" => layout::write_lef(&tiler::tile(&description), &folder.join(format!("{name}.lef"))),
+        "netlist" => {
+            let path = folder.join(format!("{name}.spice"));
+            std::fs::write(&path, netlist::netlist(&description)).map_err(|e| format!("{}: {e}", path.display()))
+        }
+        _ => Err(USAGE.into()),
+    }
+}

@@ -1,0 +1,151 @@
+use crate::geometry::Nm;
+
+/// Drawing layers, numbered as in the kit's layer map (sg13g2.map) and
+/// "SG13G2 Open Source Layout Rules", section 2.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Layer {
+    Activ,
+    GatPoly,
+    Cont,
+    NSd,
+    Metal1,
+    PSd,
+    Via1,
+    Metal2,
+    Via2,
+    Metal3,
+    NWell,
+}
+
+impl Layer {
+    pub fn gds(self) -> (i16, i16) {
+        match self {
+            Layer::Activ => (1, 0),
+            Layer::GatPoly => (5, 0),
+            Layer::Cont => (6, 0),
+            Layer::NSd => (7, 0),
+            Layer::Metal1 => (8, 0),
+            Layer::Metal2 => (10, 0),
+            Layer::PSd => (14, 0),
+            Layer::Via1 => (19, 0),
+            Layer::Via2 => (29, 0),
+            Layer::Metal3 => (30, 0),
+            Layer::NWell => (31, 0),
+        }
+    }
+
+    /// Pin purpose (datatype 2), "SG13G2 Open Source Layout Rules" section 7.4.
+    pub fn pin_gds(self) -> Option<(i16, i16)> {
+        match self {
+            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 => Some((self.gds().0, 2)),
+            _ => None,
+        }
+    }
+
+    /// Name in the kit's technology LEF.
+    pub fn lef_name(self) -> Option<&'static str> {
+        match self {
+            Layer::Metal1 => Some("Metal1"),
+            Layer::Metal2 => Some("Metal2"),
+            Layer::Metal3 => Some("Metal3"),
+            _ => None,
+        }
+    }
+}
+
+const fn nm(value: i64) -> Nm {
+    Nm(value)
+}
+
+// GRID
+/// Section 3.1.
+pub const GRID: Nm = nm(5);
+
+// NWELL, SECTION 5.1
+/// NW.c, enclosure of P+Activ.
+pub const NWELL_ENCLOSE_PACTIV: Nm = nm(310);
+/// NW.e, enclosure of an NWell tie.
+pub const NWELL_ENCLOSE_TIE: Nm = nm(240);
+
+// ACTIV, SECTION 5.5
+/// Act.a.
+pub const ACTIV_MIN_WIDTH: Nm = nm(150);
+/// Act.b.
+pub const ACTIV_SPACE: Nm = nm(210);
+/// Act.c, drain or source extension beyond the gate.
+pub const ACTIV_GATE_EXTENSION: Nm = nm(230);
+
+// GATPOLY, SECTION 5.8
+/// Gat.a1 and Gat.a2, channel length of the 1.2 V FETs.
+pub const GATE_MIN_LENGTH: Nm = nm(130);
+/// Gat.b.
+pub const POLY_SPACE: Nm = nm(180);
+/// Gat.c, end cap over Activ.
+pub const POLY_ENDCAP: Nm = nm(180);
+/// Gat.d, GatPoly space to Activ.
+pub const POLY_ACTIV_SPACE: Nm = nm(70);
+
+// PSD, SECTION 5.10
+/// pSD.c, enclosure of P+Activ in NWell.
+pub const PSD_ENCLOSE_PACTIV_NWELL: Nm = nm(180);
+/// pSD.c1, enclosure of P+Activ in PWell.
+pub const PSD_ENCLOSE_PACTIV_PWELL: Nm = nm(30);
+/// pSD.d, space to unrelated N+Activ in PWell.
+pub const PSD_SPACE_NACTIV: Nm = nm(180);
+/// pSD.i, enclosure of a PFET gate.
+pub const PSD_ENCLOSE_PGATE: Nm = nm(300);
+/// pSD.j, space to an NFET gate.
+pub const PSD_SPACE_NGATE: Nm = nm(300);
+
+// CONT, SECTION 5.14
+/// Cnt.a, the one contact size.
+pub const CONT_SIZE: Nm = nm(160);
+/// Cnt.b.
+pub const CONT_SPACE: Nm = nm(180);
+/// Cnt.c, Activ enclosure.
+pub const ACTIV_ENCLOSE_CONT: Nm = nm(70);
+/// Cnt.d, GatPoly enclosure.
+pub const POLY_ENCLOSE_CONT: Nm = nm(70);
+/// Cnt.e, contact on GatPoly to Activ.
+pub const POLY_CONT_ACTIV_SPACE: Nm = nm(140);
+/// Cnt.f, contact on Activ to GatPoly.
+pub const ACTIV_CONT_POLY_SPACE: Nm = nm(110);
+
+// METAL1, SECTION 5.16
+/// M1.a.
+pub const METAL1_MIN_WIDTH: Nm = nm(160);
+/// M1.b.
+pub const METAL1_SPACE: Nm = nm(180);
+/// M1.c1, end cap enclosure of Cont.
+pub const METAL1_ENDCAP_CONT: Nm = nm(50);
+
+// METAL2 TO METAL5, SECTION 5.17
+/// Mn.a.
+pub const METAL_MIN_WIDTH: Nm = nm(200);
+/// Mn.b.
+pub const METAL_SPACE: Nm = nm(210);
+/// Mn.e applies above this width, so rails stay at or under it.
+pub const METAL_WIDE_LINE: Nm = nm(390);
+
+// VIA1 TO VIA4, SECTIONS 5.19 AND 5.20
+/// V1.a and Vn.a, the one via size.
+pub const VIA_SIZE: Nm = nm(190);
+/// V1.b and Vn.b.
+pub const VIA_SPACE: Nm = nm(220);
+/// V1.c and Vn.c, side enclosure by the metal below (0.01 on Metal1, 0.005 above).
+pub const METAL1_ENCLOSE_VIA: Nm = nm(10);
+/// V1.c1, Mn.c1 and Vn.c1, end cap enclosure.
+pub const METAL_ENDCAP_VIA: Nm = nm(50);
+
+// LATCH-UP, SECTION 7.2.2
+/// LU.b, N+Activ in PWell to a substrate tie.
+pub const LATCHUP_TIE_DISTANCE: Nm = nm(20_000);
+
+// DEVICE MODELS
+/// Smallest total width the sg13_lv models take (wmin in sg13g2_moslv_mod.lib),
+/// equal to Act.a.
+pub const MOS_MIN_FINGER_WIDTH: Nm = ACTIV_MIN_WIDTH;
+/// Largest finger width the tiler draws.
+pub const MOS_MAX_FINGER_WIDTH: Nm = nm(10_000);
+/// Longest channel the tiler draws.
+pub const MOS_MAX_LENGTH: Nm = nm(10_000);

@@ -1,0 +1,164 @@
+mod guard;
+mod row;
+
+use crate::describe::{self, Description, Guard, MosDescription, PairDescription, Side, Sources};
+use crate::geometry::{Cell, Nm, Rect};
+use crate::tech::{self, Layer};
+
+pub use guard::RING_WIDTH;
+use row::{DrawnRow, Element, Row};
+
+/// Space between the drawn devices and the inner edge of the guard ring. It
+/// covers pSD.j (0.30 um from an NFET gate) and M1.b with room to spare.
+pub const RING_CLEARANCE: Nm = Nm(600);
+const ROW_GAP: Nm = Nm(600);
+const STRAP_WIDTH: Nm = Nm(300);
+const STRAP_PITCH: Nm = Nm(600);
+const BODY: &str = "B";
+
+pub fn tile(description: &Description) -> Cell {
+    let mut cell = match description {
+        Description::Mos(d) => mos(d),
+        Description::Pair(d) => pair(d),
+    };
+    cell.normalise();
+    cell
+}
+
+// MOS UNIT
+fn mos(description: &MosDescription) -> Cell {
+    let mut cell = Cell::new(&description.name);
+    let (s, d, g) = ("S".to_string(), "D".to_string(), "G".to_string());
+    let mut elements = Vec::new();
+    for _ in 0..description.dummies {
+        elements.push(Element::Diffusion(s.clone()));
+        elements.push(Element::Gate(BODY.into()));
+    }
+    elements.push(Element::Diffusion(s.clone()));
+    for finger in 0..description.fingers {
+        elements.push(Element::Gate(g.clone()));
+        elements.push(Element::Diffusion(if finger % 2 == 0 { d.clone() } else { s.clone() }));
+    }
+    let last = if description.fingers % 2 == 1 { d.clone() } else { s.clone() };
+    for _ in 0..description.dummies {
+        elements.push(Element::Gate(BODY.into()));
+        elements.push(Element::Diffusion(last.clone()));
+    }
+
+    let row = Row { device: description.device, finger_w: description.finger_w, l: description.l, elements };
+    let mut gate_nets = vec![g];
+    if description.dummies > 0 {
+        gate_nets.push(BODY.into());
+    }
+    let drawn = row.draw(&mut cell, Nm(0), Nm(0), &[s, d], &gate_nets);
+    finish(&mut cell, description.device.guard(), &[drawn]);
+    cell
+}
+
+// DIFFERENTIAL PAIR
+fn pair(description: &PairDescription) -> Cell {
+    let mut cell = Cell::new(&description.name);
+    let source = |side: Side| match (description.sources, side) {
+        (Sources::Common, _) => "S".to_string(),
+        (Sources::Split, Side::A) => "SA".to_string(),
+        (Sources::Split, Side::B) => "SB".to_string(),
+    };
+    let drain = |side: Side| if side == Side::A { "DA".to_string() } else { "DB".to_string() };
+    let gate = |side: Side| if side == Side::A { "GA".to_string() } else { "GB".to_string() };
+
+    let mut diffusion_nets = vec![source(Side::A)];
+    if description.sources == Sources::Split {
+        diffusion_nets.push(source(Side::B));
+    }
+    diffusion_nets.extend([drain(Side::A), drain(Side::B)]);
+    let gate_nets = vec![gate(Side::A), gate(Side::B), BODY.to_string()];
+
+    let mut rows = Vec::new();
+    let mut bottom = Nm(0);
+    for units in describe::pair_rows(description) {
+        let mut elements = Vec::new();
+        let first = source(units[0]);
+        for _ in 0..description.dummies {
+            elements.push(Element::Diffusion(first.clone()));
+            elements.push(Element::Gate(BODY.into()));
+        }
+        for (index, side) in units.iter().enumerate() {
+            let shared = index > 0 && source(units[index - 1]) == source(*side);
+            if index > 0 && !shared {
+                elements.push(Element::Break);
+            }
+            if !shared {
+                elements.push(Element::Diffusion(source(*side)));
+            }
+            elements.push(Element::Gate(gate(*side)));
+            elements.push(Element::Diffusion(drain(*side)));
+            elements.push(Element::Gate(gate(*side)));
+            elements.push(Element::Diffusion(source(*side)));
+        }
+        let last = source(*units.last().expect("a row has units"));
+        for _ in 0..description.dummies {
+            elements.push(Element::Gate(BODY.into()));
+            elements.push(Element::Diffusion(last.clone()));
+        }
+        let row = Row { device: description.device, finger_w: description.finger_w, l: description.l, elements };
+        let drawn = row.draw(&mut cell, Nm(0), bottom, &diffusion_nets, &gate_nets);
+        bottom = drawn.top + ROW_GAP;
+        rows.push(drawn);
+    }
+    strap_rows(&mut cell, &rows);
+    finish(&mut cell, description.device.guard(), &rows);
+    cell
+}
+
+/// Joins the rails of each net across rows with a Metal3 strap, one column a net.
+fn strap_rows(cell: &mut Cell, rows: &[DrawnRow]) {
+    if rows.len() < 2 {
+        return;
+    }
+    let left = rows.iter().map(|r| r.activ.left).max().expect("rows");
+    for (index, (net, _)) in rows[0].rails.iter().enumerate() {
+        let centre = left + STRAP_WIDTH / 2 + tech::METAL_ENDCAP_VIA + STRAP_PITCH * index as i64;
+        let mut low = None::<Nm>;
+        let mut high = None::<Nm>;
+        for row in rows {
+            for (rail_net, rail) in row.rails.iter().filter(|(n, _)| n == net) {
+                let via = Rect::centred(centre, rail.bottom + rail.height() / 2, tech::VIA_SIZE, tech::VIA_SIZE);
+                cell.draw(Layer::Via2, via, Some(rail_net));
+                low = Some(low.map_or(via.bottom, |l| l.min(via.bottom)));
+                high = Some(high.map_or(via.top, |h| h.max(via.top)));
+            }
+        }
+        if let (Some(low), Some(high)) = (low, high) {
+            let strap = Rect::new(centre - STRAP_WIDTH / 2, low - tech::METAL_ENDCAP_VIA, centre + STRAP_WIDTH / 2, high + tech::METAL_ENDCAP_VIA);
+            cell.draw(Layer::Metal3, strap, Some(net));
+        }
+    }
+}
+
+/// Rings the drawn rows, ties the body rail to the ring and labels every port.
+fn finish(cell: &mut Cell, guard: Guard, rows: &[DrawnRow]) {
+    let content = cell.bounding_box().expect("devices drawn");
+    let inner = content.grown(RING_CLEARANCE);
+    let outer = guard::draw(cell, guard, inner, BODY);
+
+    // BODY RAIL TO RING
+    for row in rows {
+        for (net, rail) in row.rails.iter().filter(|(n, _)| n == BODY) {
+            let ring_centre = outer.left + RING_WIDTH / 2;
+            let extension = Rect::new(outer.left, rail.bottom, rail.left, rail.top);
+            cell.draw(Layer::Metal2, extension, Some(net));
+            let via = Rect::centred(ring_centre, rail.bottom + rail.height() / 2, tech::VIA_SIZE, tech::VIA_SIZE);
+            cell.draw(Layer::Via1, via, Some(net));
+        }
+    }
+
+    // PORT LABELS
+    for (net, rail) in &rows[0].rails {
+        if net != BODY {
+            let pin = Rect::new(rail.left, rail.bottom, rail.left + rail.height(), rail.top);
+            cell.label(net, Layer::Metal2, pin);
+        }
+    }
+    let pin = Rect::new(outer.left + RING_WIDTH, outer.bottom, outer.left + RING_WIDTH * 2, outer.bottom + RING_WIDTH);
+    cell.label(BODY, Layer::Metal1, pin);
+}

@@ -1,0 +1,196 @@
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+use piploom::describe::{self, Description, Pattern};
+use piploom::geometry::Nm;
+
+// CASES
+const REFUSED: &[&str] = &[
+    "unknown_key",
+    "finger_w_under_act_a",
+    "l_under_gat_a1",
+    "common_centroid_six_fingers",
+    "device_nokit",
+    "kit_nokit",
+    "missing_dummies",
+    "nmos_in_nwell",
+    "pmos_in_substrate",
+    "garbled",
+    "absent",
+];
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/describe").join(format!("{name}.toml"))
+}
+
+fn load(name: &str) -> Description {
+    let path = case(name);
+    describe::load(&path).unwrap_or_else(|e| panic!("{} was refused: {e}", path.display()))
+}
+
+/// The refusal of a case, checked to begin with its path and to name every fragment.
+fn refusal(name: &str, fragments: &[&str]) -> String {
+    let path = case(name);
+    let message = match describe::load(&path) {
+        Ok(description) => panic!("{} loaded as {description:?}", path.display()),
+        Err(e) => e.to_string(),
+    };
+    let prefix = format!("{}: ", path.display());
+    assert!(message.starts_with(&prefix), "{message:?} does not begin with {prefix:?}");
+    for fragment in fragments {
+        assert!(message.contains(fragment), "{message:?} does not name {fragment:?}");
+    }
+    message
+}
+
+// KEYS
+#[test]
+fn unknown_key_is_refused() {
+    refusal("unknown_key", &["finger_count", "kind mos", "unknown keys are refused"]);
+}
+
+#[test]
+fn missing_key_is_refused() {
+    refusal("missing_dummies", &["dummies is missing", "kind mos needs it"]);
+}
+
+// LIMITS
+#[test]
+fn finger_w_under_act_a_is_refused() {
+    refusal("finger_w_under_act_a", &["finger_w = 0.145", "Act.a", "minimum 0.150 um"]);
+}
+
+#[test]
+fn finger_w_at_act_a_loads() {
+    match load("finger_w_at_act_a") {
+        Description::Mos(mos) => assert_eq!(mos.finger_w, Nm(150)),
+        other => panic!("loaded as {other:?}"),
+    }
+}
+
+#[test]
+fn l_under_gat_a1_is_refused() {
+    refusal("l_under_gat_a1", &["l = 0.125", "Gat.a1", "minimum 0.130 um"]);
+}
+
+#[test]
+fn l_at_gat_a1_loads() {
+    match load("l_at_gat_a1") {
+        Description::Mos(mos) => assert_eq!(mos.l, Nm(130)),
+        other => panic!("loaded as {other:?}"),
+    }
+}
+
+#[test]
+fn common_centroid_with_six_fingers_is_refused() {
+    refusal("common_centroid_six_fingers", &["fingers = 6", "cannot be centred", "multiple of 4"]);
+}
+
+#[test]
+fn common_centroid_with_four_fingers_loads() {
+    match load("common_centroid_four_fingers") {
+        Description::Pair(pair) => {
+            assert_eq!(pair.pattern, Pattern::CommonCentroid);
+            assert_eq!(pair.fingers, 4);
+        }
+        other => panic!("loaded as {other:?}"),
+    }
+}
+
+// KIT AND DEVICE
+#[test]
+fn device_outside_the_kit_is_refused() {
+    refusal("device_nokit", &["device = \"nokit_nmos\"", "sg13_lv_nmos and sg13_lv_pmos"]);
+}
+
+#[test]
+fn other_kit_is_refused() {
+    refusal("kit_nokit", &["kit = \"nokit\"", "the only kit is ihp-sg13g2"]);
+}
+
+#[test]
+fn nmos_in_an_nwell_ring_is_refused() {
+    refusal("nmos_in_nwell", &["guard = \"nwell\"", "sg13_lv_nmos sits in a substrate ring"]);
+}
+
+#[test]
+fn pmos_in_a_substrate_ring_is_refused() {
+    refusal("pmos_in_substrate", &["guard = \"substrate\"", "sg13_lv_pmos sits in an n-well ring"]);
+}
+
+// FILES
+#[test]
+fn garbled_toml_is_refused() {
+    refusal("garbled", &["is not valid TOML", "at line 3"]);
+}
+
+#[test]
+fn missing_file_is_refused() {
+    assert!(!case("absent").exists(), "tests/cases/describe/absent.toml must not exist");
+    refusal("absent", &["cannot be read"]);
+}
+
+#[test]
+fn library_cells_load() {
+    let cells = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(&cells)
+        .unwrap_or_else(|e| panic!("{}: {e}", cells.display()))
+        .map(|entry| entry.unwrap().path())
+        .filter(|path| path.extension().is_some_and(|extension| extension == "toml"))
+        .collect();
+    paths.sort();
+    assert!(!paths.is_empty(), "{} holds no descriptions", cells.display());
+
+    for path in &paths {
+        let description = describe::load(path).unwrap_or_else(|e| panic!("{e}"));
+        assert_eq!(Some(description.name()), path.file_stem().and_then(|stem| stem.to_str()));
+    }
+}
+
+// BINARY
+#[test]
+fn refused_description_writes_nothing() {
+    let scratch = std::env::temp_dir().join(format!("piploom_describe_{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&scratch);
+
+    for name in REFUSED {
+        for command in ["layout", "lef", "netlist"] {
+            let folder = scratch.join(format!("{name}_{command}"));
+            let output = Command::new(env!("CARGO_BIN_EXE_piploom"))
+                .arg(command)
+                .arg(case(name))
+                .arg(&folder)
+                .output()
+                .expect("piploom did not start");
+
+            let stderr = String::from_utf8_lossy(&output.stderr);
+            assert!(!output.status.success(), "piploom {command} {name} exited with success");
+            assert!(stderr.contains(&case(name).display().to_string()), "piploom {command} {name} said {stderr:?}");
+            let written = contents(&folder);
+            assert!(written.is_empty(), "piploom {command} {name} wrote {written:?}");
+        }
+    }
+
+    // A good cell into the same scratch folder proves the check can see what is written.
+    let folder = scratch.join("nmos_unit_layout");
+    let cell = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/nmos_unit.toml");
+    let status = Command::new(env!("CARGO_BIN_EXE_piploom"))
+        .arg("layout")
+        .arg(&cell)
+        .arg(&folder)
+        .status()
+        .expect("piploom did not start");
+    assert!(status.success(), "piploom layout nmos_unit failed");
+    assert_eq!(contents(&folder), vec![folder.join("nmos_unit.gds")]);
+
+    let _ = std::fs::remove_dir_all(&scratch);
+}
+
+/// The paths in a folder, or none when the folder is absent.
+fn contents(folder: &Path) -> Vec<PathBuf> {
+    match std::fs::read_dir(folder) {
+        Ok(entries) => entries.map(|entry| entry.unwrap().path()).collect(),
+        Err(e) if e.kind() == std::io::ErrorKind::NotFound => Vec::new(),
+        Err(e) => panic!("{}: {e}", folder.display()),
+    }
+}

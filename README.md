@@ -1,0 +1,71 @@
+# piploom
+
+piploom compiles typed cell descriptions into layout, abstract and netlist views on IHP SG13G2 at 1.2 V. A description is a TOML file in `cells/`. The tiler writes GDS (gds21) and LEF (lef21), and the netlister writes the ngspice subcircuit that LVS holds the layout to. The two are separate walks of the same description.
+
+## Set-up
+
+```
+make          # builds the crate and every view of every cell into build/
+make check    # cargo test, then signoff run signoff/piploom.toml, then prints signoff/pending
+```
+
+`make check` is the project's test command, and `.ci/run` calls it after installing what it needs.
+
+## Tools the project needs
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and LEF checks of every cell, the specification's rows and the planted faults |
+| Rust and cargo | the crate |
+| ngspice, Magic, netgen, KLayout | run by `signoff` |
+| IHP SG13G2 under `$PDK_ROOT` | layers, rules and device models |
+
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. No release is cut while that list holds a row.
+
+## Cells
+
+| cell | kind | devices |
+|---|---|---|
+| `nmos_unit` | `mos` | `sg13_lv_nmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, substrate ring |
+| `pmos_unit` | `mos` | `sg13_lv_pmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, n-well ring |
+| `pair_interdigitated` | `diff_pair` | NMOS, ABAB units, common source, 4 fingers of 2 um by 0.5 um a side |
+| `pair_common_centroid` | `diff_pair` | NMOS, ABBA over BAAB, split sources, 8 fingers of 2 um by 1 um a side (the filter's input pair) |
+
+Every cell sits in its guard ring, and every port is labelled on metal in the top cell.
+
+## Descriptions
+
+```toml
+name = "pair_common_centroid"
+kind = "diff_pair"
+device = "sg13_lv_nmos"
+finger_w = 2.0          # um
+l = 1.0                 # um
+fingers = 8             # per side
+pattern = "common_centroid"
+sources = "split"
+dummies = 1             # per row end
+guard = "substrate"
+```
+
+Every key is required except `kit`, which can only name `ihp-sg13g2`. An unknown key, a missing key or a value that breaks a rule is refused with a message that names the key, the value and the rule, and nothing is written:
+
+```
+cells/pair_in.toml: finger_w = 0.145 is under Act.a (minimum 0.150 um)
+```
+
+## Ports
+
+| kind | ports, in subcircuit order |
+|---|---|
+| `mos` | D G S B |
+| `diff_pair`, common source | DA DB GA GB S B |
+| `diff_pair`, split sources | DA DB GA GB SA SB B |
+
+B is the guard ring: the substrate for NMOS, the n-well for PMOS. Dummy gates are tied to it.
+
+## Layout
+
+A row of fingers has its source and drain rails on Metal2 below the Activ and its gate rails on Metal2 above it. Each diffusion has a column of contacts under a Metal1 strip that drops a Via1 on its rail. Fingers narrower than a contact pad get a contact pad of Activ. A common-centroid pair has two rows, joined net by net with Metal3 straps. With split sources the Activ is broken at every boundary between an A unit and a B unit, so the two sources never share a diffusion.
+
+`piploom report DESCRIPTION` prints the cell's width, height and working gate area, which signoff does not compute.
