@@ -81,9 +81,22 @@ pub struct PairDescription {
 }
 
 #[derive(Debug, Clone, PartialEq)]
+pub struct MirrorDescription {
+    pub name: String,
+    pub device: Device,
+    pub ratio: u32,
+    pub mirror_finger_w: Nm,
+    pub mirror_l: Nm,
+    pub cascode_finger_w: Nm,
+    pub cascode_l: Nm,
+    pub dummies: u32,
+}
+
+#[derive(Debug, Clone, PartialEq)]
 pub enum Description {
     Mos(MosDescription),
     Pair(PairDescription),
+    Mirror(MirrorDescription),
 }
 
 impl Description {
@@ -91,6 +104,7 @@ impl Description {
         match self {
             Description::Mos(d) => &d.name,
             Description::Pair(d) => &d.name,
+            Description::Mirror(d) => &d.name,
         }
     }
 }
@@ -157,6 +171,10 @@ const MOS_KEYS: &[&str] = &["name", "kind", "kit", "device", "finger_w", "l", "f
 const PAIR_KEYS: &[&str] = &[
     "name", "kind", "kit", "device", "finger_w", "l", "fingers", "pattern", "sources", "dummies", "guard",
 ];
+const MIRROR_KEYS: &[&str] = &[
+    "name", "kind", "kit", "device", "ratio", "mirror_finger_w", "mirror_l", "cascode_finger_w", "cascode_l", "dummies",
+    "guard",
+];
 const OPTIONAL_KEYS: &[&str] = &["kit"];
 
 pub fn parse(text: &str) -> Result<Description, DescribeError> {
@@ -177,7 +195,7 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
             return Err(DescribeError::BadValue {
                 key: "kind".into(),
                 value: other.to_string(),
-                rule: "kind is one of mos, diff_pair".into(),
+                rule: "kind is one of mos, diff_pair, cascode_mirror".into(),
             })
         }
         None => return Err(DescribeError::MissingKey { key: "kind".into(), kind: "any".into() }),
@@ -185,11 +203,12 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
     let keys = match kind.as_str() {
         "mos" => MOS_KEYS,
         "diff_pair" => PAIR_KEYS,
+        "cascode_mirror" => MIRROR_KEYS,
         _ => {
             return Err(DescribeError::BadValue {
                 key: "kind".into(),
                 value: format!("\"{kind}\""),
-                rule: "kind is one of mos, diff_pair".into(),
+                rule: "kind is one of mos, diff_pair, cascode_mirror".into(),
             })
         }
     };
@@ -198,7 +217,8 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
 
     match kind.as_str() {
         "mos" => mos(&table).map(Description::Mos),
-        _ => pair(&table).map(Description::Pair),
+        "diff_pair" => pair(&table).map(Description::Pair),
+        _ => mirror(&table).map(Description::Mirror),
     }
 }
 
@@ -374,6 +394,39 @@ fn pair(table: &toml::Table) -> Result<PairDescription, DescribeError> {
         sources,
         dummies: count(table, "dummies", 1, 4)?,
     })
+}
+
+fn mirror(table: &toml::Table) -> Result<MirrorDescription, DescribeError> {
+    let device = device(table)?;
+    guard_for(table, device)?;
+    Ok(MirrorDescription {
+        name: name(table)?,
+        device,
+        ratio: count(table, "ratio", 1, 8)?,
+        mirror_finger_w: length(table, "mirror_finger_w", tech::MOS_MIN_FINGER_WIDTH, "Act.a", tech::MOS_MAX_FINGER_WIDTH)?,
+        mirror_l: length(table, "mirror_l", tech::GATE_MIN_LENGTH, "Gat.a1", tech::MOS_MAX_LENGTH)?,
+        cascode_finger_w: length(table, "cascode_finger_w", tech::MOS_MIN_FINGER_WIDTH, "Act.a", tech::MOS_MAX_FINGER_WIDTH)?,
+        cascode_l: length(table, "cascode_l", tech::GATE_MIN_LENGTH, "Gat.a1", tech::MOS_MAX_LENGTH)?,
+        dummies: count(table, "dummies", 1, 4)?,
+    })
+}
+
+// MIRROR ORDER
+/// Units of the input side. An odd ratio needs two input units, so that the
+/// output units can sit half on each side of them.
+pub fn mirror_input_units(description: &MirrorDescription) -> u32 {
+    if description.ratio % 2 == 0 { 1 } else { 2 }
+}
+
+/// The units of one mirror row, left to right: output units split evenly
+/// around the input units, so that both share one centroid. A is the input.
+pub fn mirror_row(description: &MirrorDescription) -> Vec<Side> {
+    let input = mirror_input_units(description) as usize;
+    let half = input * description.ratio as usize / 2;
+    let mut row = vec![Side::B; half];
+    row.extend(vec![Side::A; input]);
+    row.extend(vec![Side::B; half]);
+    row
 }
 
 // PAIR ORDER

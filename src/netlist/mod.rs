@@ -1,6 +1,6 @@
 use std::fmt::Write;
 
-use crate::describe::{self, Description, Device, MosDescription, PairDescription, Side, Sources};
+use crate::describe::{self, Description, Device, MirrorDescription, MosDescription, PairDescription, Side, Sources};
 use crate::geometry::Nm;
 
 /// The ngspice subcircuit of a description. It is worked out from the
@@ -11,6 +11,7 @@ pub fn netlist(description: &Description) -> String {
     match description {
         Description::Mos(d) => mos(&mut text, d),
         Description::Pair(d) => pair(&mut text, d),
+        Description::Mirror(d) => mirror(&mut text, d),
     }
     text.push_str(".ends\n");
     text
@@ -22,6 +23,7 @@ pub fn ports(description: &Description) -> Vec<String> {
         Description::Mos(_) => &["D", "G", "S", "B"],
         Description::Pair(d) if d.sources == Sources::Split => &["DA", "DB", "GA", "GB", "SA", "SB", "B"],
         Description::Pair(_) => &["DA", "DB", "GA", "GB", "S", "B"],
+        Description::Mirror(_) => &["IN", "OUT", "VC", "S", "B"],
     };
     names.iter().map(|n| n.to_string()).collect()
 }
@@ -81,5 +83,23 @@ fn pair(text: &mut String, d: &PairDescription) {
                 device(text, &format!("DUMMY{row}_{end}{index}"), [net, "B", net, "B"], d.device, d.finger_w, d.l, 1);
             }
         }
+    }
+}
+
+// CASCODE MIRROR
+fn mirror(text: &mut String, d: &MirrorDescription) {
+    writeln!(text, ".subckt {} {}", d.name, ports(&Description::Mirror(d.clone())).join(" ")).unwrap();
+    let input = 2 * describe::mirror_input_units(d);
+    let output = input * d.ratio;
+    let (mirror_w, cascode_w) = (d.mirror_finger_w, d.cascode_finger_w);
+    device(text, "M1", ["X1", "IN", "S", "B"], d.device, mirror_w * input as i64, d.mirror_l, input);
+    device(text, "M2", ["X2", "IN", "S", "B"], d.device, mirror_w * output as i64, d.mirror_l, output);
+    device(text, "M3", ["IN", "VC", "X1", "B"], d.device, cascode_w * input as i64, d.cascode_l, input);
+    device(text, "M4", ["OUT", "VC", "X2", "B"], d.device, cascode_w * output as i64, d.cascode_l, output);
+
+    // Both rows end in output units, whose sources are S below and X2 above.
+    for index in 0..2 * d.dummies {
+        device(text, &format!("DUMMY_M{index}"), ["S", "B", "S", "B"], d.device, mirror_w, d.mirror_l, 1);
+        device(text, &format!("DUMMY_C{index}"), ["X2", "B", "X2", "B"], d.device, cascode_w, d.cascode_l, 1);
     }
 }
