@@ -7,7 +7,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all views check test signoff clean
+.PHONY: all views check test rules rules-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -31,10 +31,18 @@ build/spice/%.spice: cells/%.toml $(PIPLOOM)
 test: views
 	$(CARGO) test --release
 
+# The shell expands the pattern when the recipe runs, so every GDS in build/gds
+# is judged. An empty folder leaves it unexpanded, and rules.py fails on it.
+rules: views
+	$(PYTHON_EXE) scripts/rules.py build/gds/*.gds
+
+rules-test:
+	$(PYTHON_EXE) tests/rules_test.py
+
 signoff: views
 	signoff run signoff/piploom.toml
 
-check: test
+check: test rules rules-test
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -6,10 +6,11 @@ piploom compiles typed cell descriptions into layout, abstract and netlist views
 
 ```
 make          # builds the crate and every view of every cell into build/
-make check    # cargo test, then signoff run signoff/piploom.toml, then prints signoff/pending
+make rules    # the layout rule script on every GDS in build/gds
+make check    # cargo test, the rule script and its tests, then signoff run signoff/piploom.toml, then prints signoff/pending
 ```
 
-`make check` is the project's test command, and `.ci/run` calls it after installing what it needs.
+`make check` is the project's test command, and `.ci/run` calls it after installing what it needs. The layout rule script and its tests are described in `doc/rules.md`.
 
 ## Tools the project needs
 
