@@ -6,6 +6,9 @@ use serde::Deserialize;
 use crate::geometry::Nm;
 use crate::tech;
 
+mod res_array;
+pub use res_array::{tap_units, ResArrayDescription};
+
 pub const KIT: &str = "ihp-sg13g2";
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
@@ -97,6 +100,7 @@ pub enum Description {
     Mos(MosDescription),
     Pair(PairDescription),
     Mirror(MirrorDescription),
+    ResArray(ResArrayDescription),
 }
 
 impl Description {
@@ -105,6 +109,7 @@ impl Description {
             Description::Mos(d) => &d.name,
             Description::Pair(d) => &d.name,
             Description::Mirror(d) => &d.name,
+            Description::ResArray(d) => &d.name,
         }
     }
 }
@@ -176,6 +181,7 @@ const MIRROR_KEYS: &[&str] = &[
     "guard",
 ];
 const OPTIONAL_KEYS: &[&str] = &["kit"];
+const KINDS: &str = "kind is one of mos, diff_pair, cascode_mirror, res_array";
 
 pub fn parse(text: &str) -> Result<Description, DescribeError> {
     let table: toml::Table = toml::from_str(text).map_err(|e| {
@@ -195,7 +201,7 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
             return Err(DescribeError::BadValue {
                 key: "kind".into(),
                 value: other.to_string(),
-                rule: "kind is one of mos, diff_pair, cascode_mirror".into(),
+                rule: KINDS.into(),
             })
         }
         None => return Err(DescribeError::MissingKey { key: "kind".into(), kind: "any".into() }),
@@ -204,11 +210,12 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
         "mos" => MOS_KEYS,
         "diff_pair" => PAIR_KEYS,
         "cascode_mirror" => MIRROR_KEYS,
+        "res_array" => res_array::KEYS,
         _ => {
             return Err(DescribeError::BadValue {
                 key: "kind".into(),
                 value: format!("\"{kind}\""),
-                rule: "kind is one of mos, diff_pair, cascode_mirror".into(),
+                rule: KINDS.into(),
             })
         }
     };
@@ -218,7 +225,8 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
     match kind.as_str() {
         "mos" => mos(&table).map(Description::Mos),
         "diff_pair" => pair(&table).map(Description::Pair),
-        _ => mirror(&table).map(Description::Mirror),
+        "cascode_mirror" => mirror(&table).map(Description::Mirror),
+        _ => res_array::parse(&table).map(Description::ResArray),
     }
 }
 

@@ -1,7 +1,8 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use piploom::{describe, layout, netlist, report, tiler};
+use piploom::describe::{self, Description};
+use piploom::{layout, netlist, report, tiler};
 
 const USAGE: &str = "usage: piploom layout|netlist|lef DESCRIPTION OUTPUT_FOLDER\n       piploom report DESCRIPTION";
 
@@ -29,7 +30,10 @@ fn run(arguments: &[String]) -> Result<(), String> {
         let figures = report::figures(&cell, "B");
         println!("width_um = {:.3}", figures.width_um);
         println!("height_um = {:.3}", figures.height_um);
-        println!("gate_area_um2 = {:.4}", figures.gate_area_um2);
+        match &description {
+            Description::ResArray(d) => print!("{}", report::res_array::lines(d)),
+            _ => println!("gate_area_um2 = {:.4}", figures.gate_area_um2),
+        }
         return Ok(());
     }
 

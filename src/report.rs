@@ -1,6 +1,8 @@
 use crate::geometry::{Cell, Nm, Rect};
 use crate::tech::Layer;
 
+pub mod res_array;
+
 /// Figures of a drawn cell that signoff does not compute.
 pub struct Figures {
     pub width_um: f64,

@@ -15,6 +15,8 @@ pub enum Layer {
     Via2,
     Metal3,
     NWell,
+    SalBlock,
+    ExtBlock,
 }
 
 impl Layer {
@@ -31,6 +33,8 @@ impl Layer {
             Layer::Via2 => (29, 0),
             Layer::Metal3 => (30, 0),
             Layer::NWell => (31, 0),
+            Layer::SalBlock => (28, 0),
+            Layer::ExtBlock => (111, 0),
         }
     }
 
@@ -96,6 +100,16 @@ pub const PSD_SPACE_NACTIV: Nm = nm(180);
 pub const PSD_ENCLOSE_PGATE: Nm = nm(300);
 /// pSD.j, space to an NFET gate.
 pub const PSD_SPACE_NGATE: Nm = nm(300);
+/// pSD.b, space or notch.
+pub const PSD_SPACE: Nm = nm(310);
+
+// EXTBLOCK, SECTION 5.12
+/// EXTB.c, space to pSD.
+pub const EXTBLOCK_PSD_SPACE: Nm = nm(310);
+
+// SALBLOCK, SECTION 5.13
+/// Sal.c, extension over GatPoly.
+pub const SALBLOCK_EXTENSION: Nm = nm(200);
 
 // CONT, SECTION 5.14
 /// Cnt.a, the one contact size.
@@ -149,3 +163,27 @@ pub const MOS_MIN_FINGER_WIDTH: Nm = ACTIV_MIN_WIDTH;
 pub const MOS_MAX_FINGER_WIDTH: Nm = nm(10_000);
 /// Longest channel the tiler draws.
 pub const MOS_MAX_LENGTH: Nm = nm(10_000);
+
+// RPPD, SECTION 6.3
+/// Rppd.a, GatPoly width.
+pub const RPPD_MIN_WIDTH: Nm = nm(500);
+/// Rppd.b, pSD enclosure of GatPoly.
+pub const RPPD_PSD_ENCLOSURE: Nm = nm(180);
+/// Rppd.c, SalBlock space to Cont, both the least and the most.
+pub const RPPD_SALBLOCK_CONT_SPACE: Nm = nm(200);
+/// Rppd.d, EXTBlock enclosure of GatPoly.
+pub const RPPD_EXTBLOCK_ENCLOSURE: Nm = nm(180);
+/// Rppd.e, SalBlock length.
+pub const RPPD_MIN_LENGTH: Nm = nm(500);
+/// Widest and longest rppd unit the tiler draws.
+pub const RPPD_MAX_WIDTH: Nm = nm(20_000);
+pub const RPPD_MAX_LENGTH: Nm = nm(50_000);
+
+// RPPD FIGURES
+// "SG13G2 Open Source Process Specification", section 2.8, target values.
+/// RSRPPD, sheet resistance in ohm per square.
+pub const RPPD_SHEET_OHM: f64 = 260.0;
+/// DWRPPD, electrical width over drawn width, in um.
+pub const RPPD_WIDTH_DELTA_UM: f64 = 0.006;
+/// RCRPPD, metal-to-body resistance of one head, in ohm um.
+pub const RPPD_HEAD_OHM_UM: f64 = 35.0;

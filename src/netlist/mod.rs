@@ -3,6 +3,8 @@ use std::fmt::Write;
 use crate::describe::{self, Description, Device, MirrorDescription, MosDescription, PairDescription, Side, Sources};
 use crate::geometry::Nm;
 
+mod res_array;
+
 /// The ngspice subcircuit of a description. It is worked out from the
 /// description alone, never from the tiler's shapes, so that LVS compares two
 /// separate walks.
@@ -12,6 +14,7 @@ pub fn netlist(description: &Description) -> String {
         Description::Mos(d) => mos(&mut text, d),
         Description::Pair(d) => pair(&mut text, d),
         Description::Mirror(d) => mirror(&mut text, d),
+        Description::ResArray(d) => res_array::write(&mut text, d),
     }
     text.push_str(".ends\n");
     text
@@ -20,6 +23,7 @@ pub fn netlist(description: &Description) -> String {
 /// Port order of the subcircuit.
 pub fn ports(description: &Description) -> Vec<String> {
     let names: &[&str] = match description {
+        Description::ResArray(d) => return res_array::ports(d),
         Description::Mos(_) => &["D", "G", "S", "B"],
         Description::Pair(d) if d.sources == Sources::Split => &["DA", "DB", "GA", "GB", "SA", "SB", "B"],
         Description::Pair(_) => &["DA", "DB", "GA", "GB", "S", "B"],

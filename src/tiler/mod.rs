@@ -1,4 +1,5 @@
 mod guard;
+mod res_array;
 mod row;
 
 use crate::describe::{self, Description, Guard, MirrorDescription, MosDescription, PairDescription, Side, Sources};
@@ -21,6 +22,7 @@ pub fn tile(description: &Description) -> Cell {
         Description::Mos(d) => mos(d),
         Description::Pair(d) => pair(d),
         Description::Mirror(d) => mirror(d),
+        Description::ResArray(d) => res_array::draw(d),
     };
     cell.normalise();
     cell

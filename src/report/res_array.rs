@@ -1,0 +1,136 @@
+use std::fmt::Write;
+
+use crate::describe::ResArrayDescription;
+use crate::geometry::Nm;
+use crate::tech;
+
+/// Largest error of a tap ratio against its target, and of a step against the
+/// geometric step, as a fraction (plan review R4).
+pub const TRIM_TOLERANCE: f64 = 0.01;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Tap {
+    pub port: String,
+    pub units: u32,
+    /// Resistance from A, in ohm.
+    pub ohm: f64,
+    /// Resistance from A against the nominal value.
+    pub ratio: f64,
+    pub target: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct ResFigures {
+    pub unit_ohm: f64,
+    pub nominal_ohm: f64,
+    pub step: f64,
+    pub taps: Vec<Tap>,
+}
+
+/// One rppd unit at the specification's targets: the body at the sheet
+/// resistance over the electrical width, and two heads.
+pub fn unit_ohm(w: Nm, l: Nm) -> f64 {
+    let body = tech::RPPD_SHEET_OHM * l.um() / (w.um() + tech::RPPD_WIDTH_DELTA_UM);
+    let heads = 2.0 * tech::RPPD_HEAD_OHM_UM / w.um();
+    body + heads
+}
+
+/// Resistance of every tap from A, counting units only. The Metal1 between
+/// heads is left out.
+pub fn figures(d: &ResArrayDescription) -> ResFigures {
+    let unit = unit_ohm(d.unit_w, d.unit_l);
+    let position = unit / d.parallel as f64;
+    let nominal = d.nominal_units() * position;
+    let taps = d
+        .tap_ports()
+        .into_iter()
+        .zip(d.tap_units())
+        .zip(d.targets())
+        .map(|((port, units), target)| {
+            let ohm = units as f64 * position;
+            Tap { port, units, ohm, ratio: ohm / nominal, target }
+        })
+        .collect();
+    ResFigures { unit_ohm: unit, nominal_ohm: nominal, step: d.step(), taps }
+}
+
+// TRIM RANGE
+#[derive(Debug, Clone, PartialEq)]
+pub struct TrimRange {
+    /// The tap whose ratio is furthest from its target, and that error.
+    pub worst_ratio: (String, f64),
+    /// The pair of taps whose step is furthest from the geometric step, and that error.
+    pub worst_step: (String, f64),
+}
+
+impl TrimRange {
+    pub fn misses(&self, tolerance: f64) -> Vec<String> {
+        let mut misses = Vec::new();
+        let (tap, error) = &self.worst_ratio;
+        if *error > tolerance {
+            misses.push(format!("the ratio of {tap} is {:.3} % from its target", error * 100.0));
+        }
+        let (pair, error) = &self.worst_step;
+        if *error > tolerance {
+            misses.push(format!("the step {pair} is {:.3} % from the geometric step", error * 100.0));
+        }
+        misses
+    }
+}
+
+/// The worst tap ratio and the worst step. Fewer than two taps, or a value that
+/// is not a positive number, cannot be judged.
+pub fn trim_range(figures: &ResFigures) -> Result<TrimRange, String> {
+    let taps = &figures.taps;
+    if taps.len() < 2 {
+        return Err(format!("{} taps cannot span a range", taps.len()));
+    }
+    let positive = |value: f64| value.is_finite() && value > 0.0;
+    if let Some(tap) = taps.iter().find(|tap| !positive(tap.ratio) || !positive(tap.target)) {
+        return Err(format!("{} has ratio {} and target {}", tap.port, tap.ratio, tap.target));
+    }
+    if !positive(figures.step) {
+        return Err(format!("the geometric step is {}", figures.step));
+    }
+
+    let mut worst_ratio = (String::new(), -1.0);
+    for tap in taps {
+        let error = (tap.ratio / tap.target - 1.0).abs();
+        if error > worst_ratio.1 {
+            worst_ratio = (tap.port.clone(), error);
+        }
+    }
+    let mut worst_step = (String::new(), -1.0);
+    for pair in taps.windows(2) {
+        let error = (pair[1].ratio / pair[0].ratio / figures.step - 1.0).abs();
+        if error > worst_step.1 {
+            worst_step = (format!("{} to {}", pair[0].port, pair[1].port), error);
+        }
+    }
+    Ok(TrimRange { worst_ratio, worst_step })
+}
+
+// REPORT LINES
+pub fn lines(d: &ResArrayDescription) -> String {
+    let figures = figures(d);
+    let mut text = String::new();
+    writeln!(text, "unit_ohm = {:.3}", figures.unit_ohm).unwrap();
+    writeln!(text, "nominal_ohm = {:.1}", figures.nominal_ohm).unwrap();
+    for tap in &figures.taps {
+        let name = tap.port.to_lowercase();
+        writeln!(text, "{name}_units = {}", tap.units).unwrap();
+        writeln!(text, "{name}_ohm = {:.1}", tap.ohm).unwrap();
+        writeln!(text, "{name}_ratio = {:.4}", tap.ratio).unwrap();
+        writeln!(text, "{name}_target = {:.4}", tap.target).unwrap();
+    }
+    match trim_range(&figures) {
+        Ok(range) => {
+            writeln!(text, "worst_ratio_error_pct = {:.3}", range.worst_ratio.1 * 100.0).unwrap();
+            writeln!(text, "worst_ratio_tap = {}", range.worst_ratio.0).unwrap();
+            writeln!(text, "worst_step_error_pct = {:.3}", range.worst_step.1 * 100.0).unwrap();
+            writeln!(text, "worst_step_taps = {}", range.worst_step.0).unwrap();
+        }
+        Err(reason) => writeln!(text, "trim_range = not judged ({reason})").unwrap(),
+    }
+    text
+}

@@ -1,0 +1,10 @@
+name = "res_missing_tap_high"
+kind = "res_array"
+unit_w = 3.0
+unit_l = 0.555
+series = 19
+parallel = 1
+dummies = 1
+taps = 8
+tap_low = 0.80
+guard = "substrate"
