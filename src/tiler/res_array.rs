@@ -7,6 +7,10 @@ use crate::tech::{self, Layer};
 /// Space between neighbouring units, over Gat.b and M1.b.
 pub const UNIT_SPACE: Nm = Nm(300);
 const RAIL_CLEARANCE: Nm = Nm(500);
+/// Shortest tap rail, well over the area of Mn.d.
+const MIN_RAIL_LENGTH: Nm = Nm(1000);
+/// Metal1 over each head, wider than M1.e's 0.3 um, whose 0.22 um space UNIT_SPACE keeps.
+const HEAD_BAR_HEIGHT: Nm = Nm(1000);
 
 // The pSD of the ring keeps pSD.b and EXTB.c from the pSD and EXTBlock of the units.
 const _: () = {
@@ -35,16 +39,19 @@ pub fn draw(description: &ResArrayDescription) -> Cell {
     let top_ports: Vec<&(usize, String)> = ports.iter().filter(|(node, _)| node % 2 == 1).collect();
 
     // VERTICAL PLAN
-    let poly_bottom = RAIL_PITCH * (bottom_ports.len() as i64 - 1) + RAIL_WIDTH + RAIL_CLEARANCE;
-    let bottom_contact = poly_bottom + tech::POLY_ENCLOSE_CONT;
+    // Head bars reach outward from their contacts, so that the Metal1 between
+    // neighbouring heads stays a small part of a unit.
+    let bottom_bar_low = RAIL_PITCH * (bottom_ports.len() as i64 - 1) + RAIL_WIDTH + RAIL_CLEARANCE;
+    let bottom_bar = (bottom_bar_low, bottom_bar_low + HEAD_BAR_HEIGHT);
+    let bottom_contact = bottom_bar.1 - tech::METAL1_ENDCAP_CONT - tech::CONT_SIZE;
+    let poly_bottom = bottom_contact - tech::POLY_ENCLOSE_CONT;
     let body_bottom = bottom_contact + tech::CONT_SIZE + tech::RPPD_SALBLOCK_CONT_SPACE;
     let body_top = body_bottom + description.unit_l;
     let top_contact = body_top + tech::RPPD_SALBLOCK_CONT_SPACE;
     let poly_top = top_contact + tech::CONT_SIZE + tech::POLY_ENCLOSE_CONT;
-    let first_top_rail = poly_top + RAIL_CLEARANCE;
-    let head_bar = |contact: Nm| (contact - tech::METAL1_ENDCAP_CONT, contact + tech::CONT_SIZE + tech::METAL1_ENDCAP_CONT);
-    let bottom_bar = head_bar(bottom_contact);
-    let top_bar = head_bar(top_contact);
+    let top_bar_low = top_contact - tech::METAL1_ENDCAP_CONT;
+    let top_bar = (top_bar_low, top_bar_low + HEAD_BAR_HEIGHT);
+    let first_top_rail = top_bar.1 + RAIL_CLEARANCE;
 
     // UNITS
     for index in 0..units {
@@ -103,11 +110,9 @@ pub fn draw(description: &ResArrayDescription) -> Cell {
     for (index, (node, net)) in top_ports.iter().enumerate() {
         rails.push((net, *node, first_top_rail + RAIL_PITCH * index as i64));
     }
+    // Each rail runs from its via to the nearer side of the array, where its pin
+    // sits, so that little rail lies between a pin and its tap.
     for (net, node, rail_bottom) in rails {
-        let rail = Rect::new(array.left, rail_bottom, array.right, rail_bottom + RAIL_WIDTH);
-        cell.draw(Layer::Metal2, rail, Some(net));
-        cell.label(net, Layer::Metal2, Rect::new(rail.left, rail.bottom, rail.left + rail.height(), rail.top));
-
         let bar = bars[node];
         let centre = bar.left + half_on_grid(bar.width());
         let via_bottom = rail_bottom + (RAIL_WIDTH - tech::VIA_SIZE) / 2;
@@ -120,6 +125,17 @@ pub fn draw(description: &ResArrayDescription) -> Cell {
         };
         let strip_left = centre - STRIP_WIDTH / 2;
         cell.draw(Layer::Metal1, Rect::new(strip_left, from, strip_left + STRIP_WIDTH, to), Some(net));
+
+        let rail_top = rail_bottom + RAIL_WIDTH;
+        let (rail, pin) = if centre - array.left <= array.right - centre {
+            let right = (via.right + tech::METAL_ENDCAP_VIA).max(array.left + MIN_RAIL_LENGTH);
+            (Rect::new(array.left, rail_bottom, right, rail_top), Rect::new(array.left, rail_bottom, array.left + RAIL_WIDTH, rail_top))
+        } else {
+            let left = (via.left - tech::METAL_ENDCAP_VIA).min(array.right - MIN_RAIL_LENGTH);
+            (Rect::new(left, rail_bottom, array.right, rail_top), Rect::new(array.right - RAIL_WIDTH, rail_bottom, array.right, rail_top))
+        };
+        cell.draw(Layer::Metal2, rail, Some(net));
+        cell.label(net, Layer::Metal2, pin);
     }
 
     // GUARD RING AND DUMMY TIES

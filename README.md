@@ -31,6 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `pmos_unit` | `mos` | `sg13_lv_pmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, n-well ring |
 | `pair_interdigitated` | `diff_pair` | NMOS, ABAB units, common source, 4 fingers of 2 um by 0.5 um a side |
 | `pair_common_centroid` | `diff_pair` | NMOS, ABBA over BAAB, split sources, 8 fingers of 2 um by 1 um a side (the filter's input pair) |
+| `res_trim` | `res_array` | `rppd`, 67 units of 3 um by 0.555 um in series, 8 taps, one dummy at each end (the trimmed Ra and Rdeg) |
 
 Every cell sits in its guard ring, and every port is labelled on metal in the top cell.
 
@@ -49,6 +50,24 @@ dummies = 1             # per row end
 guard = "substrate"
 ```
 
+A resistor string is described by its unit and its taps:
+
+```toml
+name = "res_trim"
+kind = "res_array"
+unit_w = 3.0            # um, GatPoly width
+unit_l = 0.555          # um, SalBlock length
+series = 67             # units from A to the last tap
+parallel = 1            # units side by side at each position
+dummies = 1             # per end
+taps = 8
+tap_low = 0.80
+tap_high = 1.25
+guard = "substrate"
+```
+
+Tap k sits after n_k positions from A, n_k being the nearest whole number to series x (tap_low / tap_high) x (tap_high / tap_low)^(k / (taps - 1)). The last tap is then the whole string, and the nominal value, where a tap would read 1, is series / tap_high positions. A description whose taps fall on the same position or before the first one is refused.
+
 Every key is required except `kit`, which can only name `ihp-sg13g2`. An unknown key, a missing key or a value that breaks a rule is refused with a message that names the key, the value and the rule, and nothing is written:
 
 ```
@@ -62,11 +81,14 @@ cells/pair_in.toml: finger_w = 0.145 is under Act.a (minimum 0.150 um)
 | `mos` | D G S B |
 | `diff_pair`, common source | DA DB GA GB S B |
 | `diff_pair`, split sources | DA DB GA GB SA SB B |
+| `res_array` | A T0 ... T(taps - 1) B |
 
-B is the guard ring: the substrate for NMOS, the n-well for PMOS. Dummy gates are tied to it.
+B is the guard ring: the substrate for NMOS and rppd, the n-well for PMOS. Dummy gates and both heads of every dummy resistor are tied to it.
 
 ## Layout
 
 A row of fingers has its source and drain rails on Metal2 below the Activ and its gate rails on Metal2 above it. Each diffusion has a column of contacts under a Metal1 strip that drops a Via1 on its rail. Fingers narrower than a contact pad get a contact pad of Activ. A common-centroid pair has two rows, joined net by net with Metal3 straps. With split sources the Activ is broken at every boundary between an A unit and a B unit, so the two sources never share a diffusion.
 
-`piploom report DESCRIPTION` prints the cell's width, height and working gate area, which signoff does not compute.
+A resistor string is a row of rppd units at a fixed pitch, each a GatPoly strip under pSD and EXTBlock with a row of contacts at both heads. One SalBlock covers the bodies of all units, and its length is the unit's l. The netlister writes one `rppd` line for each unit, with the bend count `b=0`. Neighbouring positions are joined head to head on Metal1, alternately at the top and at the bottom, so the string runs left to right. Each of A and the taps has a Metal2 rail that runs from its via to the nearer side of the array, where its pin sits. Dummies sit at both ends. They stay in the netlist with both heads and the body on B, so that a simulation of the netlist holds every drawn unit. LVS drops them as shorted dummies.
+
+`piploom report DESCRIPTION` prints what signoff does not compute: the cell's width and height and, for MOS cells, the working gate area. For a resistor string it prints the unit's resistance and, for every tap, its positions from A, R(A to Tk) in ohm, its ratio to the nominal value and its geometric target. It ends with the tap ratio furthest from its target and the step furthest from the geometric step. The unit is worked out from the target sheet resistance, line width delta and metal-to-body resistance of each head in "SG13G2 Open Source Process Specification", section 2.8. The Metal1 between heads and the rails are left out.
