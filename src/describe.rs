@@ -7,7 +7,7 @@ use crate::geometry::Nm;
 use crate::tech;
 
 mod res_array;
-pub use res_array::{tap_units, ResArrayDescription};
+pub use res_array::ResArrayDescription;
 
 pub const KIT: &str = "ihp-sg13g2";
 

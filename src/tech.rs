@@ -132,6 +132,8 @@ pub const METAL1_MIN_WIDTH: Nm = nm(160);
 pub const METAL1_SPACE: Nm = nm(180);
 /// M1.c1, end cap enclosure of Cont.
 pub const METAL1_ENDCAP_CONT: Nm = nm(50);
+/// M1.e, space beside a line wider than 0.3 um.
+pub const METAL1_WIDE_SPACE: Nm = nm(220);
 
 // METAL2 TO METAL5, SECTION 5.17
 /// Mn.a.

@@ -267,6 +267,24 @@ fn res_trim_spans_0_80_to_1_25_in_steps_of_6_6_percent() {
     assert_eq!(range.misses(TRIM_TOLERANCE), Vec::<String>::new(), "{range:?}");
 }
 
+#[test]
+fn series_64_puts_a_ratio_just_past_one_percent() {
+    // T2 sits after 47 of 64 units: 1.009 % over its target, while every step is within 0.9 %.
+    let range = trim_range(&figures(&load_case("res_trim_64"))).unwrap();
+    let misses = range.misses(TRIM_TOLERANCE);
+    assert_eq!(misses.len(), 1, "{misses:?}");
+    assert!(misses[0].starts_with("the ratio of T2 is 1.009 %"), "{misses:?}");
+}
+
+#[test]
+fn series_66_puts_a_step_past_one_percent() {
+    // Every ratio is within 0.9 %, but T3 to T4 is 51 to 55 units.
+    let range = trim_range(&figures(&load_case("res_trim_66"))).unwrap();
+    let misses = range.misses(TRIM_TOLERANCE);
+    assert_eq!(misses.len(), 1, "{misses:?}");
+    assert!(misses[0].starts_with("the step T3 to T4 is 1.182 %"), "{misses:?}");
+}
+
 /// Eight taps exactly on the geometric targets from 0.80 to 1.25.
 fn ideal() -> ResFigures {
     let step = (1.25f64 / 0.80).powf(1.0 / 7.0);

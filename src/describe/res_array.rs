@@ -26,9 +26,11 @@ pub struct ResArrayDescription {
 }
 
 impl ResArrayDescription {
-    /// Series units from A to each tap.
+    /// Positions from A to each tap. Tap k sits after the nearest whole number to
+    /// series x (tap_low / tap_high) x (tap_high / tap_low)^(k / (taps - 1)).
     pub fn tap_units(&self) -> Vec<u32> {
-        tap_units(self.series, self.taps, self.tap_low, self.tap_high)
+        let first = self.series as f64 * self.tap_low / self.tap_high;
+        (0..self.taps).map(|k| (first * self.step().powi(k as i32)).round() as u32).collect()
     }
 
     /// The geometric target of each tap, against the nominal value.
@@ -41,7 +43,7 @@ impl ResArrayDescription {
         (self.tap_high / self.tap_low).powf(1.0 / (self.taps - 1) as f64)
     }
 
-    /// Series units of the nominal value, where a tap would read 1.
+    /// Positions of the nominal value, where a tap would read 1.
     pub fn nominal_units(&self) -> f64 {
         self.series as f64 / self.tap_high
     }
@@ -49,12 +51,6 @@ impl ResArrayDescription {
     pub fn tap_ports(&self) -> Vec<String> {
         (0..self.taps).map(|k| format!("T{k}")).collect()
     }
-}
-
-/// Tap k sits after the nearest whole number to series x (low / high) x (high / low)^(k / (taps - 1)) units.
-pub fn tap_units(series: u32, taps: u32, low: f64, high: f64) -> Vec<u32> {
-    let step = (high / low).powf(1.0 / (taps - 1) as f64);
-    (0..taps).map(|k| (series as f64 * low / high * step.powi(k as i32)).round() as u32).collect()
 }
 
 // PARSE

@@ -4,18 +4,19 @@ use crate::describe::{Guard, ResArrayDescription};
 use crate::geometry::{Cell, Nm, Rect};
 use crate::tech::{self, Layer};
 
-/// Space between neighbouring units, over Gat.b and M1.b.
-pub const UNIT_SPACE: Nm = Nm(300);
+/// Space between neighbouring units and their head bars.
+const UNIT_SPACE: Nm = Nm(300);
 const RAIL_CLEARANCE: Nm = Nm(500);
 /// Shortest tap rail, well over the area of Mn.d.
 const MIN_RAIL_LENGTH: Nm = Nm(1000);
-/// Metal1 over each head, wider than M1.e's 0.3 um, whose 0.22 um space UNIT_SPACE keeps.
+/// Height of the Metal1 over each head. The bars are wide lines under M1.e.
 const HEAD_BAR_HEIGHT: Nm = Nm(1000);
 
-// The pSD of the ring keeps pSD.b and EXTB.c from the pSD and EXTBlock of the units.
+// SPACES CHECKED AT BUILD
 const _: () = {
-    let gap = RING_CLEARANCE.0 - tech::PSD_ENCLOSE_PACTIV_PWELL.0;
-    assert!(gap >= tech::PSD_SPACE.0 && gap >= tech::EXTBLOCK_PSD_SPACE.0);
+    assert!(UNIT_SPACE.0 >= tech::POLY_SPACE.0 && UNIT_SPACE.0 >= tech::METAL1_WIDE_SPACE.0);
+    let ring_gap = RING_CLEARANCE.0 - tech::PSD_ENCLOSE_PACTIV_PWELL.0;
+    assert!(ring_gap >= tech::PSD_SPACE.0 && ring_gap >= tech::EXTBLOCK_PSD_SPACE.0);
 };
 
 pub fn draw(description: &ResArrayDescription) -> Cell {
