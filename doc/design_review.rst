@@ -16,7 +16,7 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - Trimming only the reference Ra moves the degeneration ratio a = G Rdeg/2 with the RC corner. At ss_hot the tail current must rise 2.5 to 4 times, and at ff_cold the filter's HD3 falls to -36 to -41 dBc.
      - Blocks supply_current and hd3
      - Rdeg is tapped like Ra and follows the same TRIM code. The pair is sized with a at or below 0.5.
-     - Not built yet. The rppd array and its taps come with ``res_array``; the supply and hd3 rows stay open as ``piploom:spec:supply_current`` and ``piploom:spec:hd3``.
+     - The tap structure is built. ``res_trim`` is one string of identical rppd units with eight taps, so Ra and every Rdeg can be cut from the same unit and follow the same code. ``each_tap_sits_after_its_units`` in ``tests/res_array.rs`` walks the netlist from A to every tap, LVS in signoff holds the drawn taps to it, and ``reported_tap_resistance_matches_ngspice`` holds the reported tap resistances to an ngspice run at tt. The supply and hd3 rows stay open as ``piploom:spec:supply_current`` and ``piploom:spec:hd3`` until the filter is built.
    * - R2
      - Only the ac bench searched the trim, so supply, noise and hd3 would have measured an untrimmed part.
      - Hides a miss
@@ -31,7 +31,7 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - Three bits cannot span 0.78 to 1.28 in steps of 7 %.
      - Number clash
      - The code spans 0.80 to 1.25 in steps of 6.6 %.
-     - Not built yet. The trim range test comes with ``res_array`` and the sizing code.
+     - ``res_trim_spans_0_80_to_1_25_in_steps_of_6_6_percent`` in ``tests/res_array.rs`` holds the eight tap ratios of ``res_trim`` to 0.80 to 1.25 within 1 % and each step to 6.6 % within 1 %, with cases just past each limit. The same test in the sizing code comes with the sizing code.
    * - R5
      - An area-only Cox holds 21 % of Magic's capacitance at 5 um width, so a spiral's own extracted netlist fails the half-capacitance rule.
      - Breaks CI for 12 spirals
@@ -46,7 +46,7 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - The kit's TM2.bR skips TopMetal2 under IND, and its wide-spacing rules flag only a wide line facing a narrow one.
      - Breaks CI, or a check that judges nothing
      - Our rule script judges wide lines against every neighbour, exempts TopMetal2 under IND and says so, and fails when it judges nothing where wide shapes exist.
-     - Not built yet. Comes with ``scripts/rules.py`` and its test shapes.
+     - ``tests/rules_test.py`` (in ``make check``) runs ``scripts/rules.py`` on committed test shapes with expected verdicts: ``m2_wide_plates`` (two 12 um Metal2 plates 0.40 um apart, which must fail), ``tm2_3um_ind`` and ``tm2_3um`` (a TopMetal2 pair at 3 um with and without IND), and each spacing rule just under and at its value. ``make rules`` runs the script on every cell.
    * - R8
      - No test caught Ls written without mu0, because LVS compares two files that both carry the wrong Ls.
      - A planted fault goes uncaught
