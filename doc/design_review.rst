@@ -67,3 +67,37 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - A planted fault is not caught by hd3
      - The plan no longer claims that hd3 catches it.
      - Not built yet. The ``half_w_pair_hd3`` fault comes with the filter.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found five cases. Each held for the plan as written, by hand calculation where a number was involved. All five concern parts that are not built yet, so no simulation of ours could show them. Each rule is carried in ``doc/requirements.md`` and in the reason of the part's row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - Case
+     - Fault and failing case
+     - Status
+     - Where it is carried
+   * - 1
+     - No bench starts the tuning loop from zero. With IBIAS at 0 any VTUNE satisfies the loop, and a part whose replica collapses at a high VTUNE still passes every ``.op`` row.
+     - Not built yet
+     - ``unbuilt:cell:gm_tune``; the supply bench gets a transient from zero in both supply orders.
+   * - 2
+     - The two common-mode loops and the tuning loop can grow slowly while ``.op``, ``.ac``, ``.noise`` and a 1.2 us hd3 run all pass.
+     - Not built yet
+     - ``unbuilt:cell:ota_fd`` and ``unbuilt:cell:gm_tune``; a pulse bench at every corner that must settle.
+   * - 3
+     - The spiral's LVS stand-in reads turns, width and spacing only, so an open underpass or a wrong dout passes.
+     - Not built yet
+     - ``unbuilt:check:gds_readback``; the read-back also measures dout and traces LA to LB.
+   * - 4
+     - An unspecified output load adds to C2. With 5 pF per side Q becomes 1.15 and the response peaks by 2.1 dB at f0 = 6.0 MHz, which trim cannot mend.
+     - Not built yet
+     - ``unbuilt:cell:gmc_lpf``; a load range in the port table, C2 sized with it, benches at both ends and a passband peak figure.
+   * - 5
+     - IBIAS times Ra is 38 mV, so a 5.1 mV replica offset moves G Ra to 1.15 and can take the trimmed supply current past 800 uA.
+     - Not built yet
+     - ``unbuilt:cell:gm_tune``; the replica offset is budgeted and the trimmed ac and supply benches run over mismatch at the hot slow-RC corners.
