@@ -6,7 +6,9 @@ use serde::Deserialize;
 use crate::geometry::Nm;
 use crate::tech;
 
+mod cap;
 mod res_array;
+pub use cap::{cap_half_blocks, CapDescription, CapGroup};
 pub use res_array::ResArrayDescription;
 
 pub const KIT: &str = "ihp-sg13g2";
@@ -101,6 +103,7 @@ pub enum Description {
     Pair(PairDescription),
     Mirror(MirrorDescription),
     ResArray(ResArrayDescription),
+    Cap(CapDescription),
 }
 
 impl Description {
@@ -110,6 +113,7 @@ impl Description {
             Description::Pair(d) => &d.name,
             Description::Mirror(d) => &d.name,
             Description::ResArray(d) => &d.name,
+            Description::Cap(d) => &d.name,
         }
     }
 }
@@ -181,7 +185,7 @@ const MIRROR_KEYS: &[&str] = &[
     "guard",
 ];
 const OPTIONAL_KEYS: &[&str] = &["kit"];
-const KINDS: &str = "kind is one of mos, diff_pair, cascode_mirror, res_array";
+const KINDS: &str = "kind is one of mos, diff_pair, cascode_mirror, res_array, cap_array";
 
 pub fn parse(text: &str) -> Result<Description, DescribeError> {
     let table: toml::Table = toml::from_str(text).map_err(|e| {
@@ -211,6 +215,7 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
         "diff_pair" => PAIR_KEYS,
         "cascode_mirror" => MIRROR_KEYS,
         "res_array" => res_array::KEYS,
+        "cap_array" => cap::KEYS,
         _ => {
             return Err(DescribeError::BadValue {
                 key: "kind".into(),
@@ -226,6 +231,7 @@ pub fn parse(text: &str) -> Result<Description, DescribeError> {
         "mos" => mos(&table).map(Description::Mos),
         "diff_pair" => pair(&table).map(Description::Pair),
         "cascode_mirror" => mirror(&table).map(Description::Mirror),
+        "cap_array" => cap::cap(&table).map(Description::Cap),
         _ => res_array::parse(&table).map(Description::ResArray),
     }
 }

@@ -32,6 +32,11 @@ fn run(arguments: &[String]) -> Result<(), String> {
         println!("height_um = {:.3}", figures.height_um);
         match &description {
             Description::ResArray(d) => print!("{}", report::res_array::lines(d)),
+            Description::Cap(cap) => {
+                let values = report::capacitances(cap);
+                println!("c1_pf = {:.4}", values.c1_pf);
+                println!("c2_pf = {:.4}", values.c2_pf);
+            }
             _ => println!("gate_area_um2 = {:.4}", figures.gate_area_um2),
         }
         return Ok(());

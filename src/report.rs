@@ -1,5 +1,6 @@
+use crate::describe::CapDescription;
 use crate::geometry::{Cell, Nm, Rect};
-use crate::tech::Layer;
+use crate::tech::{self, Layer};
 
 pub mod res_array;
 
@@ -30,4 +31,21 @@ fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
     let bottom = a.bottom.max(b.bottom);
     let top = a.top.min(b.top);
     (left < right && bottom < top).then(|| Rect::new(left, bottom, right, top))
+}
+
+/// Floating capacitance between P and N of each capacitor of a cap array, in
+/// pF, from the specification's area and perimeter capacitance of the MIM. Plate
+/// parasitics to the shield are left to extraction.
+pub struct Capacitances {
+    pub c1_pf: f64,
+    pub c2_pf: f64,
+}
+
+pub fn capacitances(description: &CapDescription) -> Capacitances {
+    let (w, l) = (description.unit_w.um(), description.unit_l.um());
+    let unit_ff = tech::MIM_AREA_CAPACITANCE * w * l + tech::MIM_PERIMETER_CAPACITANCE * 2.0 * (w + l);
+    Capacitances {
+        c1_pf: unit_ff * description.c1_units() as f64 / 1000.0,
+        c2_pf: unit_ff * description.c2_units as f64 / 1000.0,
+    }
 }

@@ -17,6 +17,14 @@ pub enum Layer {
     NWell,
     SalBlock,
     ExtBlock,
+    Via3,
+    Metal4,
+    Via4,
+    Metal5,
+    Mim,
+    Vmim,
+    TopVia1,
+    TopMetal1,
 }
 
 impl Layer {
@@ -35,13 +43,21 @@ impl Layer {
             Layer::NWell => (31, 0),
             Layer::SalBlock => (28, 0),
             Layer::ExtBlock => (111, 0),
+            Layer::Mim => (36, 0),
+            Layer::Via3 => (49, 0),
+            Layer::Metal4 => (50, 0),
+            Layer::Via4 => (66, 0),
+            Layer::Metal5 => (67, 0),
+            Layer::TopVia1 => (125, 0),
+            Layer::TopMetal1 => (126, 0),
+            Layer::Vmim => (129, 0),
         }
     }
 
     /// Pin purpose (datatype 2), "SG13G2 Open Source Layout Rules" section 7.4.
     pub fn pin_gds(self) -> Option<(i16, i16)> {
         match self {
-            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 => Some((self.gds().0, 2)),
+            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal5 => Some((self.gds().0, 2)),
             _ => None,
         }
     }
@@ -52,6 +68,9 @@ impl Layer {
             Layer::Metal1 => Some("Metal1"),
             Layer::Metal2 => Some("Metal2"),
             Layer::Metal3 => Some("Metal3"),
+            Layer::Metal4 => Some("Metal4"),
+            Layer::Metal5 => Some("Metal5"),
+            Layer::TopMetal1 => Some("TopMetal1"),
             _ => None,
         }
     }
@@ -142,6 +161,10 @@ pub const METAL_MIN_WIDTH: Nm = nm(200);
 pub const METAL_SPACE: Nm = nm(210);
 /// Mn.e applies above this width, so rails stay at or under it.
 pub const METAL_WIDE_LINE: Nm = nm(390);
+/// Mn.e, space beside a line wider than 0.39 um over a run above 1 um.
+pub const METAL_WIDE_SPACE: Nm = nm(240);
+/// Mn.f, space beside a line wider than 10 um over a run above 10 um.
+pub const METAL_PLATE_SPACE: Nm = nm(600);
 
 // VIA1 TO VIA4, SECTIONS 5.19 AND 5.20
 /// V1.a and Vn.a, the one via size.
@@ -152,6 +175,42 @@ pub const VIA_SPACE: Nm = nm(220);
 pub const METAL1_ENCLOSE_VIA: Nm = nm(10);
 /// V1.c1, Mn.c1 and Vn.c1, end cap enclosure.
 pub const METAL_ENDCAP_VIA: Nm = nm(50);
+
+// TOPVIA1, SECTION 5.21
+/// TV1.a, the one TopVia1 size.
+pub const TOPVIA1_SIZE: Nm = nm(420);
+/// TV1.b.
+pub const TOPVIA1_SPACE: Nm = nm(420);
+/// TV1.c, Metal5 enclosure.
+pub const METAL5_ENCLOSE_TOPVIA1: Nm = nm(100);
+/// TV1.d, TopMetal1 enclosure.
+pub const TOPMETAL1_ENCLOSE_TOPVIA1: Nm = nm(420);
+
+// TOPMETAL1, SECTION 5.22
+/// TM1.a.
+pub const TOPMETAL1_MIN_WIDTH: Nm = nm(1640);
+/// TM1.b.
+pub const TOPMETAL1_SPACE: Nm = nm(1640);
+
+// MIM, SECTION 6.11
+/// MIM.a.
+pub const MIM_MIN_WIDTH: Nm = nm(1140);
+/// MIM.b.
+pub const MIM_SPACE: Nm = nm(600);
+/// MIM.c, Metal5 enclosure.
+pub const METAL5_ENCLOSE_MIM: Nm = nm(600);
+/// MIM.d, enclosure of TopVia1, which Vmim replaces inside the MIM.
+pub const MIM_ENCLOSE_VIA: Nm = nm(360);
+/// MIM.e, TopMetal1 space to MIM.
+pub const TOPMETAL1_MIM_SPACE: Nm = nm(600);
+/// MIM.f, least area of one MIM device in nm2 (1.30 um2).
+pub const MIM_MIN_AREA_NM2: i64 = 1_300_000;
+/// MIM.g, greatest area of one MIM device in nm2 (5625 um2).
+pub const MIM_MAX_AREA_NM2: i64 = 5_625_000_000;
+
+// METAL SLITS, SECTION 7.3
+/// Slt.c, widest metal that needs no slit.
+pub const METAL_MAX_UNSLIT_WIDTH: Nm = nm(30_000);
 
 // LATCH-UP, SECTION 7.2.2
 /// LU.b, N+Activ in PWell to a substrate tie.
@@ -189,3 +248,12 @@ pub const RPPD_SHEET_OHM: f64 = 260.0;
 pub const RPPD_WIDTH_DELTA_UM: f64 = 0.006;
 /// RCRPPD, metal-to-body resistance of one head, in ohm um.
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
+
+// CAP_CMIM UNITS
+/// Longest side of a unit the tiler draws.
+pub const MIM_MAX_SIDE: Nm = nm(100_000);
+/// CMIMA, area capacitance in fF/um2, "SG13G2 Open Source Process Specification"
+/// section 2.12. The kit's cap_cmim model carries the same value at the typical corner.
+pub const MIM_AREA_CAPACITANCE: f64 = 1.5;
+/// CMIMP, perimeter capacitance in fF/um, section 2.12 (40 aF/um).
+pub const MIM_PERIMETER_CAPACITANCE: f64 = 0.040;

@@ -3,6 +3,7 @@ use std::fmt::Write;
 use crate::describe::{self, Description, Device, MirrorDescription, MosDescription, PairDescription, Side, Sources};
 use crate::geometry::Nm;
 
+mod cap;
 mod res_array;
 
 /// The ngspice subcircuit of a description. It is worked out from the
@@ -15,6 +16,7 @@ pub fn netlist(description: &Description) -> String {
         Description::Pair(d) => pair(&mut text, d),
         Description::Mirror(d) => mirror(&mut text, d),
         Description::ResArray(d) => res_array::write(&mut text, d),
+        Description::Cap(d) => cap::cap(&mut text, d),
     }
     text.push_str(".ends\n");
     text
@@ -28,6 +30,7 @@ pub fn ports(description: &Description) -> Vec<String> {
         Description::Pair(d) if d.sources == Sources::Split => &["DA", "DB", "GA", "GB", "SA", "SB", "B"],
         Description::Pair(_) => &["DA", "DB", "GA", "GB", "S", "B"],
         Description::Mirror(_) => &["IN", "OUT", "VC", "S", "B"],
+        Description::Cap(_) => &cap::PORTS,
     };
     names.iter().map(|n| n.to_string()).collect()
 }

@@ -1,3 +1,4 @@
+mod cap;
 mod guard;
 mod res_array;
 mod row;
@@ -23,6 +24,7 @@ pub fn tile(description: &Description) -> Cell {
         Description::Pair(d) => pair(d),
         Description::Mirror(d) => mirror(d),
         Description::ResArray(d) => res_array::draw(d),
+        Description::Cap(d) => cap::cap(d),
     };
     cell.normalise();
     cell
