@@ -6,5 +6,6 @@ pub mod layout;
 pub mod netlist;
 pub mod pending;
 pub mod report;
+pub mod simulate;
 pub mod tech;
 pub mod tiler;

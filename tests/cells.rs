@@ -1,6 +1,8 @@
 use std::path::Path;
 
-use piploom::describe::{self, Description};
+use piploom::describe::{self, CapDescription, Description};
+use piploom::geometry::Rect;
+use piploom::tech::Layer;
 use piploom::{netlist, report, tiler};
 
 fn load(name: &str) -> Description {
@@ -52,7 +54,7 @@ fn common_sources_share_one_net() {
 
 #[test]
 fn no_subcircuit_of_ours_carries_m() {
-    for name in ["nmos_unit", "pmos_unit", "pair_interdigitated", "pair_common_centroid"] {
+    for name in ["nmos_unit", "pmos_unit", "pair_interdigitated", "pair_common_centroid", "cap_c1c2"] {
         let text = netlist::netlist(&load(name));
         assert!(!text.contains(" m="), "{name} uses m=");
     }
@@ -120,4 +122,91 @@ fn mirror_input_sits_at_the_centre_of_its_row() {
     // The drain strips of each side in the mirror row.
     let (input, output) = (centre("X1"), centre("X2"));
     assert!((input - output).abs() < 0.01, "input at {input}, output at {output}");
+}
+
+// CAP ARRAY
+fn cap(description: &Description) -> &CapDescription {
+    match description {
+        Description::Cap(cap) => cap,
+        other => panic!("not a cap array: {other:?}"),
+    }
+}
+
+fn case(name: &str) -> Description {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/describe").join(format!("{name}.toml"));
+    describe::load(&path).unwrap_or_else(|e| panic!("{e}"))
+}
+
+#[test]
+fn capacitances_of_cap_c1c2_by_hand() {
+    // One 11.13 um unit: 1.5 fF/um2 x 123.8769 um2 + 0.040 fF/um x 44.52 um = 187.596 fF.
+    // C1 is 16 units, 3.0015 pF; C2 is 8 units, 1.5008 pF.
+    let values = report::capacitances(cap(&load("cap_c1c2")));
+    assert!((values.c1_pf - 3.001538).abs() < 1e-5, "C1 {} pF", values.c1_pf);
+    assert!((values.c2_pf - 1.500769).abs() < 1e-5, "C2 {} pF", values.c2_pf);
+}
+
+/// Centre of a set of rectangles, in nm, weighted by area.
+fn centroid(rects: &[Rect]) -> (f64, f64) {
+    let area: f64 = rects.iter().map(|r| r.area_um2()).sum();
+    let x: f64 = rects.iter().map(|r| r.area_um2() * (r.left.0 + r.right.0) as f64 / 2.0).sum();
+    let y: f64 = rects.iter().map(|r| r.area_um2() * (r.bottom.0 + r.top.0) as f64 / 2.0).sum();
+    (x / area, y / area)
+}
+
+#[test]
+fn every_group_is_centred_in_the_drawn_array() {
+    for description in [load("cap_c1c2"), case("cap_rows_even")] {
+        let cell = tiler::tile(&description);
+        let units: Vec<(Rect, String)> = cell.shapes_on(Layer::Mim).map(|s| (s.rect, s.net.clone().expect("a unit's net"))).collect();
+        let all: Vec<Rect> = units.iter().map(|u| u.0).collect();
+        let centre = centroid(&all);
+        for net in ["C1P", "C1N", "C2P", "C2N", "B"] {
+            let group: Vec<Rect> = units.iter().filter(|u| u.1 == net).map(|u| u.0).collect();
+            assert!(!group.is_empty(), "no {net} units");
+            let (x, y) = centroid(&group);
+            assert!((x - centre.0).abs() < 1.0 && (y - centre.1).abs() < 1.0, "{net} is centred at ({x}, {y}), the array at {centre:?}");
+        }
+    }
+}
+
+#[test]
+fn drawn_units_match_the_netlist() {
+    let description = load("cap_c1c2");
+    let cell = tiler::tile(&description);
+    let text = netlist::netlist(&description);
+    for (top, bottom) in [("C1P", "C1N"), ("C1N", "C1P"), ("C2P", "C2N"), ("C2N", "C2P"), ("B", "B")] {
+        let drawn = cell.shapes_on(Layer::Mim).filter(|s| s.net.as_deref() == Some(top)).count();
+        let listed = text.lines().filter(|l| l.split_whitespace().skip(1).take(2).eq([top, bottom])).count();
+        assert_eq!(drawn, listed, "units with the top plate on {top}");
+    }
+    // 16 + 16 + 4 + 4 working units; 24 dummies in one ring of 8 by 6.
+    let d = cap(&description);
+    assert_eq!((d.c1_units(), d.c2_units, d.dummy_units()), (16, 8, 24));
+}
+
+#[test]
+fn only_its_own_top_plate_lies_over_a_working_unit() {
+    for description in [load("cap_c1c2"), case("cap_unit_at_mim_a_and_f")] {
+        let cell = tiler::tile(&description);
+        let above: Vec<_> = cell.shapes.iter().filter(|s| matches!(s.layer, Layer::TopMetal1 | Layer::TopVia1)).collect();
+        for unit in cell.shapes_on(Layer::Mim).filter(|s| s.net.as_deref() != Some("B")) {
+            for shape in &above {
+                let r = &shape.rect;
+                let overlaps = r.left < unit.rect.right && unit.rect.left < r.right && r.bottom < unit.rect.top && unit.rect.bottom < r.top;
+                assert!(!overlaps || shape.net == unit.net, "{:?} {:?} over the {:?} unit at {:?}", shape.layer, shape.net, unit.net, unit.rect);
+            }
+        }
+    }
+}
+
+#[test]
+fn cap_arrays_at_the_limits_tile() {
+    for name in ["cap_unit_at_mim_a_and_f", "cap_unit_at_mim_g", "cap_rows_even"] {
+        let description = case(name);
+        let cell = tiler::tile(&description);
+        let units = cell.shapes_on(Layer::Mim).count() as u32;
+        let d = cap(&description);
+        assert_eq!(units, 3 * d.c2_units + d.dummy_units(), "{name}");
+    }
 }

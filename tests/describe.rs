@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use piploom::describe::{self, Description, Pattern};
+use piploom::describe::{self, CapDescription, Description, Pattern};
 use piploom::geometry::Nm;
 
 // CASES
@@ -17,6 +17,16 @@ const REFUSED: &[&str] = &[
     "pmos_in_substrate",
     "garbled",
     "absent",
+    "cap_columns_four",
+    "cap_rows_odd",
+    "cap_unit_over_mim_g",
+    "cap_unit_under_mim_a",
+    "cap_unit_under_mim_f",
+    "cap_unit_off_grid",
+    "cap_no_dummies",
+    "cap_in_nwell",
+    "cap_unknown_key",
+    "cap_missing_columns",
 ];
 
 fn case(name: &str) -> PathBuf {
@@ -95,6 +105,83 @@ fn common_centroid_with_four_fingers_loads() {
         }
         other => panic!("loaded as {other:?}"),
     }
+}
+
+// CAP ARRAYS
+fn load_cap(name: &str) -> CapDescription {
+    match load(name) {
+        Description::Cap(cap) => cap,
+        other => panic!("loaded as {other:?}"),
+    }
+}
+
+#[test]
+fn cap_columns_that_cannot_be_centred_are_refused() {
+    refusal("cap_columns_four", &["columns = 4", "cannot be centred", "multiple of 6"]);
+}
+
+#[test]
+fn cap_odd_rows_are_refused() {
+    refusal("cap_rows_odd", &["c2_units = 6", "cannot be centred with columns = 6", "whole even number"]);
+}
+
+#[test]
+fn cap_even_rows_load() {
+    let cap = load_cap("cap_rows_even");
+    assert_eq!((cap.c2_units, cap.columns, cap.rows()), (4, 6, 2));
+}
+
+#[test]
+fn cap_unit_over_mim_g_is_refused() {
+    refusal("cap_unit_over_mim_g", &["unit_w x unit_l = 75.005 x 75 = 5625.375 um2", "MIM.g", "maximum 5625 um2"]);
+}
+
+#[test]
+fn cap_unit_at_mim_g_loads() {
+    let cap = load_cap("cap_unit_at_mim_g");
+    assert_eq!((cap.unit_w, cap.unit_l), (Nm(75_000), Nm(75_000)));
+}
+
+#[test]
+fn cap_unit_under_mim_a_is_refused() {
+    refusal("cap_unit_under_mim_a", &["unit_w = 1.135", "MIM.a", "minimum 1.140 um"]);
+}
+
+#[test]
+fn cap_unit_under_mim_f_is_refused() {
+    // 1.14 by 1.14 meets MIM.a and misses MIM.f by 0.0004 um2.
+    refusal("cap_unit_under_mim_f", &["unit_w x unit_l = 1.14 x 1.14 = 1.2996 um2", "MIM.f", "minimum 1.3 um2"]);
+}
+
+#[test]
+fn cap_unit_at_mim_a_and_f_loads() {
+    let cap = load_cap("cap_unit_at_mim_a_and_f");
+    assert_eq!((cap.unit_w, cap.unit_l), (Nm(1140), Nm(1145)));
+}
+
+#[test]
+fn cap_unit_off_grid_is_refused() {
+    refusal("cap_unit_off_grid", &["unit_w = 11.132", "0.005 um grid"]);
+}
+
+#[test]
+fn cap_without_dummies_is_refused() {
+    refusal("cap_no_dummies", &["dummies = 0", "minimum 1"]);
+}
+
+#[test]
+fn cap_in_an_nwell_ring_is_refused() {
+    refusal("cap_in_nwell", &["guard = \"nwell\"", "cap_array sits in a substrate ring"]);
+}
+
+#[test]
+fn cap_unknown_key_is_refused() {
+    refusal("cap_unknown_key", &["c1_units", "kind cap_array", "unknown keys are refused"]);
+}
+
+#[test]
+fn cap_missing_key_is_refused() {
+    refusal("cap_missing_columns", &["columns is missing", "kind cap_array needs it"]);
 }
 
 // KIT AND DEVICE

@@ -276,9 +276,10 @@ fn dummy_stack(cell: &mut Cell, plan: &Plan, (first_column, last_column): (u32, 
     cell.draw(Layer::TopMetal1, topmetal1, Some(BODY));
 
     // TIES
-    // TopVia1s at twice their pitch, with a Via4 in every other space.
+    // TopVia1s at twice their pitch. A Via4 sits under each, as the stacked
+    // vias that the layout rules recommend, and in each space between them, so
+    // that a tab with room for one TopVia1 still reaches the shield.
     let centre = TOPVIA1_MIM_SPACE + tech::TOPVIA1_SIZE / 2;
-    let enclosure = tech::TOPMETAL1_ENCLOSE_TOPVIA1 + tech::TOPVIA1_SIZE / 2;
     let pitch = (tech::TOPVIA1_SIZE + tech::TOPVIA1_SPACE) * 2;
     let (lane, low, high) = match outward {
         Side::Left => (mims.left - centre, pads.bottom, pads.top),
@@ -286,13 +287,18 @@ fn dummy_stack(cell: &mut Cell, plan: &Plan, (first_column, last_column): (u32, 
         Side::Top => (mims.top + centre, pads.left, pads.right),
         Side::Bottom => (mims.bottom - centre, pads.left, pads.right),
     };
-    let along = run(low + enclosure - tech::TOPVIA1_SIZE / 2, high - enclosure + tech::TOPVIA1_SIZE / 2, tech::TOPVIA1_SIZE, pitch);
+    let enclosure = tech::TOPMETAL1_ENCLOSE_TOPVIA1;
+    let along = run(low + enclosure, high - enclosure, tech::TOPVIA1_SIZE, pitch);
+    let point = |at: Nm| if matches!(outward, Side::Left | Side::Right) { (lane, at) } else { (at, lane) };
     for (index, at) in along.iter().enumerate() {
-        let (x, y) = if matches!(outward, Side::Left | Side::Right) { (lane, *at) } else { (*at, lane) };
+        let (x, y) = point(*at);
         topvia1(cell, x, y, BODY);
+        let mut ties = vec![*at];
         if index + 1 < along.len() {
-            let middle = *at + pitch / 2;
-            let (x, y) = if matches!(outward, Side::Left | Side::Right) { (lane, middle) } else { (middle, lane) };
+            ties.push(*at + pitch / 2);
+        }
+        for tie in ties {
+            let (x, y) = point(tie);
             cell.draw(Layer::Via4, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE), Some(BODY));
         }
     }
@@ -408,6 +414,14 @@ fn shield(cell: &mut Cell, plan: &Plan) {
         }
     }
     drop_unlanded(cell);
+
+    // Every dummy plate keeps a Via4, or its dummies float and LVS, which drops
+    // shorted dummies, cannot tell.
+    let vias: Vec<Rect> = cell.shapes_on(Layer::Via4).map(|s| s.rect).collect();
+    for plate in cell.shapes.iter().filter(|s| s.layer == Layer::Metal5 && s.net.as_deref() == Some(BODY)) {
+        let tied = vias.iter().any(|v| v.left >= plate.rect.left && v.right <= plate.rect.right && v.bottom >= plate.rect.bottom && v.top <= plate.rect.top);
+        assert!(tied, "the dummy plate at {:?} has no Via4 on the shield", plate.rect);
+    }
 }
 
 /// Removes Via4s that a shield cut left without Metal4 under them.

@@ -1,0 +1,8 @@
+name = "cap_rows_even"
+kind = "cap_array"
+unit_w = 11.13
+unit_l = 11.13
+c2_units = 4
+columns = 6
+dummies = 1
+guard = "substrate"

@@ -1,0 +1,8 @@
+name = "cap_unit_under_mim_f"
+kind = "cap_array"
+unit_w = 1.14
+unit_l = 1.14
+c2_units = 8
+columns = 6
+dummies = 1
+guard = "substrate"
