@@ -210,3 +210,21 @@ fn cap_arrays_at_the_limits_tile() {
         assert_eq!(units, 3 * d.c2_units + d.dummy_units(), "{name}");
     }
 }
+
+#[test]
+fn p_and_n_carry_the_same_metal() {
+    // Equal area and edge on every layer is what lets both ends of a floating
+    // capacitor carry the same parasitic to B.
+    let cell = tiler::tile(&load("cap_c1c2"));
+    for (p, n) in [("C1P", "C1N"), ("C2P", "C2N")] {
+        for layer in [Layer::Metal5, Layer::TopVia1, Layer::TopMetal1, Layer::Mim, Layer::Vmim] {
+            let sums = |net: &str| {
+                let shapes: Vec<Rect> = cell.shapes_on(layer).filter(|s| s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+                let area: i64 = shapes.iter().map(|r| r.width().0 * r.height().0).sum();
+                let edge: i64 = shapes.iter().map(|r| 2 * (r.width().0 + r.height().0)).sum();
+                (shapes.len(), area, edge)
+            };
+            assert_eq!(sums(p), sums(n), "{layer:?} of {p} and {n}");
+        }
+    }
+}

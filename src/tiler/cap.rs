@@ -199,10 +199,9 @@ pub fn cap(description: &CapDescription) -> Cell {
 
     // EXITS AND BUSES
     let array = cell.bounding_box().expect("units drawn");
-    let returns_left = array.right + PLATE_SPACE;
     for up in [true, false] {
         let side: Vec<&Exit> = exits.iter().filter(|e| e.up == up).collect();
-        buses(&mut cell, &plan, &side, up, returns_left);
+        buses(&mut cell, &plan, &side, up, array);
     }
 
     // RING AND SHIELD
@@ -304,9 +303,31 @@ fn dummy_stack(cell: &mut Cell, plan: &Plan, (first_column, last_column): (u32, 
     }
 }
 
-/// The exits of one side of the array, its four Metal5 buses and, on the way
-/// up, the returns that join each top bus to the bottom bus of the same net.
-fn buses(cell: &mut Cell, plan: &Plan, exits: &[&Exit], up: bool, returns_left: Nm) {
+/// The bus of each port, counted outward from the array. The bottom side swaps
+/// P and N, so that the wiring of each P net mirrors that of its N net about
+/// the array's middle row.
+fn bus_index(net: &str, up: bool) -> usize {
+    let index = PORTS.iter().position(|p| *p == net).expect("a port");
+    if up { index } else { index ^ 1 }
+}
+
+/// Where a port's return rises beside the array: P nets on the right, N nets
+/// on the left, C1 inside C2. Each return joins the port's two buses.
+fn return_x(net: &str, array: Rect) -> (Nm, Nm) {
+    let index = PORTS.iter().position(|p| *p == net).expect("a port");
+    let step = (LINE_WIDTH + PLATE_SPACE) * (index / 2) as i64;
+    if index % 2 == 0 {
+        let left = array.right + PLATE_SPACE + step;
+        (left, left + LINE_WIDTH)
+    } else {
+        let right = array.left - PLATE_SPACE - step;
+        (right - LINE_WIDTH, right)
+    }
+}
+
+/// The exits of one side of the array and its four Metal5 buses. On the way up
+/// it also draws the returns.
+fn buses(cell: &mut Cell, plan: &Plan, exits: &[&Exit], up: bool, array: Rect) {
     // Heights are worked out for the top side and mirrored about the array
     // centre for the bottom side.
     let top = plan.mim(0, plan.rows - 1).top;
@@ -317,49 +338,54 @@ fn buses(cell: &mut Cell, plan: &Plan, exits: &[&Exit], up: bool, returns_left: 
         .max(tab_top + tech::METAL5_ENCLOSE_TOPVIA1 + PLATE_SPACE);
     let hop_top = hop + tech::TOPMETAL1_MIN_WIDTH;
     let bus_bottom = |index: usize| hop_top + PLATE_SPACE + (LINE_WIDTH + PLATE_SPACE) * index as i64;
-    let bus_of = |net: &str| PORTS.iter().position(|p| *p == net).expect("a port");
-    let return_left = |index: usize| returns_left + (LINE_WIDTH + PLATE_SPACE) * index as i64;
+    let bus_centre = |net: &str| bus_bottom(bus_index(net, up)) + LINE_WIDTH / 2;
+    let riser_end = |net: &str| bus_centre(net) + tech::TOPVIA1_SIZE / 2 + tech::TOPMETAL1_ENCLOSE_TOPVIA1;
 
-    // TOP STRAPS AND BOTTOM LINES
-    let mut risers: Vec<(Nm, Nm, &str)> = Vec::new();
+    // TOP STRAPS
     for exit in exits {
+        let net = exit.group.top();
         let rows = exit_rows(plan, exit);
-        let (strap_left, strap_right) = plan.strap_x(exit.column);
-        risers.push((strap_left, strap_right, exit.group.top()));
+        let (left, right) = plan.strap_x(exit.column);
         let start = if up { plan.pad(exit.column, rows.1).bottom } else { centre * 2 - plan.pad(exit.column, rows.0).top };
-        let bus = bus_bottom(bus_of(exit.group.top())) + LINE_WIDTH / 2;
-        let end = bus + tech::TOPVIA1_SIZE / 2 + tech::TOPMETAL1_ENCLOSE_TOPVIA1;
-        cell.draw(Layer::TopMetal1, flip(Rect::new(strap_left, start, strap_right, end)), Some(exit.group.top()));
-        let via = flip(Rect::centred((strap_left + strap_right) / 2, bus, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
-        cell.draw(Layer::TopVia1, via, Some(exit.group.top()));
+        cell.draw(Layer::TopMetal1, flip(Rect::new(left, start, right, riser_end(net))), Some(net));
+        let via = flip(Rect::centred((left + right) / 2, bus_centre(net), tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
+        cell.draw(Layer::TopVia1, via, Some(net));
+    }
 
+    // BOTTOM LINES
+    // Each line climbs on Metal5 past the dummies, steps right above their tabs
+    // and rises on TopMetal1 over the Metal5 buses.
+    for exit in exits {
         let net = exit.group.bottom();
+        let rows = exit_rows(plan, exit);
         let (line_left, line_right) = plan.line_x(exit.column);
         let (riser_left, riser_right) = plan.riser_x(exit.column);
         let start = if up { plan.mim(exit.column, rows.1).top } else { centre * 2 - plan.mim(exit.column, rows.0).bottom };
         cell.draw(Layer::Metal5, flip(Rect::new(line_left, start, line_right, hop_top)), Some(net));
-        cell.draw(Layer::Metal5, flip(Rect::new(line_left, hop, riser_right, hop_top)), Some(net));
-        topvia1(cell, (riser_left + riser_right) / 2, flip(Rect::new(riser_left, hop, riser_right, hop_top)).bottom + tech::TOPMETAL1_MIN_WIDTH / 2, net);
-        let bus = bus_bottom(bus_of(net)) + LINE_WIDTH / 2;
-        let end = bus + tech::TOPVIA1_SIZE / 2 + tech::TOPMETAL1_ENCLOSE_TOPVIA1;
-        cell.draw(Layer::TopMetal1, flip(Rect::new(riser_left, hop, riser_right, end)), Some(net));
-        let via = flip(Rect::centred((riser_left + riser_right) / 2, bus, tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
+        let step = flip(Rect::new(line_left, hop, riser_right, hop_top));
+        cell.draw(Layer::Metal5, step, Some(net));
+        topvia1(cell, (riser_left + riser_right) / 2, step.bottom + tech::TOPMETAL1_MIN_WIDTH / 2, net);
+        cell.draw(Layer::TopMetal1, flip(Rect::new(riser_left, hop, riser_right, riser_end(net))), Some(net));
+        let via = flip(Rect::centred((riser_left + riser_right) / 2, bus_centre(net), tech::TOPVIA1_SIZE, tech::TOPVIA1_SIZE));
         cell.draw(Layer::TopVia1, via, Some(net));
-        risers.push((riser_left, riser_right, net));
     }
 
     // BUSES
-    let left = risers.iter().map(|r| r.0).min().expect("exits");
+    // A P bus runs from inside the N returns out to its own return, an N bus
+    // from its own return to inside the P returns.
+    let p_start = return_x("C1N", array).1 + PLATE_SPACE;
+    let n_end = return_x("C1P", array).0 - PLATE_SPACE;
     for (index, net) in PORTS.iter().enumerate() {
-        let bottom = bus_bottom(index);
-        let right = return_left(index) + LINE_WIDTH;
+        let (return_left, return_right) = return_x(net, array);
+        let (left, right) = if index % 2 == 0 { (p_start, return_right) } else { (return_left, n_end) };
+        let bottom = bus_bottom(bus_index(net, up));
         let bus = flip(Rect::new(left, bottom, right, bottom + LINE_WIDTH));
         cell.draw(Layer::Metal5, bus, Some(net));
         if up {
             let pin = Rect::new(bus.left, bus.bottom, bus.left + LINE_WIDTH, bus.top);
             cell.label(net, Layer::Metal5, pin);
-            let low = centre * 2 - (bottom + LINE_WIDTH);
-            cell.draw(Layer::Metal5, Rect::new(return_left(index), low, right, bottom + LINE_WIDTH), Some(net));
+            let low = centre * 2 - (bus_bottom(bus_index(net, false)) + LINE_WIDTH);
+            cell.draw(Layer::Metal5, Rect::new(return_left, low, return_right, bus.top), Some(net));
         }
     }
 }
@@ -436,22 +462,24 @@ fn drop_unlanded(cell: &mut Cell) {
     cell.shapes.retain(|s| s.layer != Layer::Via4 || landed(&s.rect));
 }
 
-/// Runs every shield stripe out to the ring's left bar and stacks vias down to
-/// its Metal1.
+/// Runs every shield stripe out to both side bars of the ring and stacks vias
+/// down to its Metal1. Both sides alike keep the returns' load on the shield
+/// equal.
 fn tie_shield(cell: &mut Cell, outer: Rect) {
     let stripes: Vec<Rect> = cell.shapes_on(Layer::Metal4).map(|s| s.rect).collect();
     let pitch = tech::VIA_SIZE + tech::VIA_SPACE;
-    let x = outer.left + RING_WIDTH / 2;
     for stripe in stripes {
-        cell.draw(Layer::Metal4, Rect::new(outer.left, stripe.bottom, stripe.left, stripe.top), Some(BODY));
+        cell.draw(Layer::Metal4, Rect::new(outer.left, stripe.bottom, outer.right, stripe.top), Some(BODY));
         let low = stripe.bottom + tech::METAL_ENDCAP_VIA;
         let high = stripe.top - tech::METAL_ENDCAP_VIA;
-        let pad = Rect::new(outer.left, low, outer.left + RING_WIDTH, high);
-        cell.draw(Layer::Metal2, pad, Some(BODY));
-        cell.draw(Layer::Metal3, pad, Some(BODY));
-        for y in run(low + tech::METAL_ENDCAP_VIA, high - tech::METAL_ENDCAP_VIA, tech::VIA_SIZE, pitch) {
-            for layer in [Layer::Via1, Layer::Via2, Layer::Via3] {
-                cell.draw(layer, Rect::centred(x, y, tech::VIA_SIZE, tech::VIA_SIZE), Some(BODY));
+        for bar in [outer.left, outer.right - RING_WIDTH] {
+            let pad = Rect::new(bar, low, bar + RING_WIDTH, high);
+            cell.draw(Layer::Metal2, pad, Some(BODY));
+            cell.draw(Layer::Metal3, pad, Some(BODY));
+            for y in run(low + tech::METAL_ENDCAP_VIA, high - tech::METAL_ENDCAP_VIA, tech::VIA_SIZE, pitch) {
+                for layer in [Layer::Via1, Layer::Via2, Layer::Via3] {
+                    cell.draw(layer, Rect::centred(bar + RING_WIDTH / 2, y, tech::VIA_SIZE, tech::VIA_SIZE), Some(BODY));
+                }
             }
         }
     }
