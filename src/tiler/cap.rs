@@ -190,11 +190,11 @@ pub fn cap(description: &CapDescription) -> Cell {
     let top_row = plan.rows - 1;
     for column in (0..first).chain(plan.columns - first..plan.columns) {
         let outward = if column < first { Side::Left } else { Side::Right };
-        dummy_stack(&mut cell, &plan, (column, column), (0, top_row), outward);
+        dummy_stack(&mut cell, &plan, column, (0, top_row), outward);
     }
     for column in first..plan.columns - first {
-        dummy_stack(&mut cell, &plan, (column, column), (plan.rows - first, top_row), Side::Top);
-        dummy_stack(&mut cell, &plan, (column, column), (0, first - 1), Side::Bottom);
+        dummy_stack(&mut cell, &plan, column, (plan.rows - first, top_row), Side::Top);
+        dummy_stack(&mut cell, &plan, column, (0, first - 1), Side::Bottom);
     }
 
     // EXITS AND BUSES
@@ -243,12 +243,12 @@ fn half_column(cell: &mut Cell, plan: &Plan, column: u32, (low, high): (u32, u32
     cell.draw(Layer::TopMetal1, Rect::new(pads.left, pads.bottom, strap_right, pads.top), Some(group.top()));
 }
 
-/// Dummy units joined into one plate pair, with a tab on the outward side
+/// Dummy units of one column joined into one plate pair, with a tab on the outward side
 /// where TopVia1 ties the top plates and Via4 ties the bottom plates to the
 /// shield.
-fn dummy_stack(cell: &mut Cell, plan: &Plan, (first_column, last_column): (u32, u32), (low, high): (u32, u32), outward: Side) {
-    let mims = plan.mim(first_column, low).union(&plan.mim(last_column, high));
-    let pads = plan.pad(first_column, low).union(&plan.pad(last_column, high));
+fn dummy_stack(cell: &mut Cell, plan: &Plan, column: u32, (low, high): (u32, u32), outward: Side) {
+    let mims = plan.mim(column, low).union(&plan.mim(column, high));
+    let pads = plan.pad(column, low).union(&plan.pad(column, high));
     let plate = mims.grown(tech::METAL5_ENCLOSE_MIM);
 
     // TAB
