@@ -31,8 +31,7 @@ impl fmt::Display for SimulateError {
 
 impl std::error::Error for SimulateError {}
 
-/// The capacitance between P and N of one capacitor, with the other ports at
-/// ground.
+/// The two ports a measurement drives. Every other port is held at ground.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Drive<'a> {
     pub p: &'a str,

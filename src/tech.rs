@@ -161,8 +161,6 @@ pub const METAL_MIN_WIDTH: Nm = nm(200);
 pub const METAL_SPACE: Nm = nm(210);
 /// Mn.e applies above this width, so rails stay at or under it.
 pub const METAL_WIDE_LINE: Nm = nm(390);
-/// Mn.e, space beside a line wider than 0.39 um over a run above 1 um.
-pub const METAL_WIDE_SPACE: Nm = nm(240);
 /// Mn.f, space beside a line wider than 10 um over a run above 10 um.
 pub const METAL_PLATE_SPACE: Nm = nm(600);
 

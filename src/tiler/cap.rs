@@ -14,9 +14,9 @@ const LINE_WIDTH: Nm = Nm(1000);
 const PLATE_SPACE: Nm = tech::METAL_PLATE_SPACE;
 /// A TopVia1 outside a MIM keeps MIM.e from it, as TopMetal1 does.
 const TOPVIA1_MIM_SPACE: Nm = tech::TOPMETAL1_MIM_SPACE;
-/// Height of a Metal4 shield stripe. Kept well under Slt.c, so that the
-/// shield needs no slits.
-const SHIELD_STRIPE: Nm = Nm(20_000);
+/// Greatest height of a Metal4 shield stripe, two thirds of Slt.c, so that
+/// the shield needs no slits.
+const SHIELD_STRIPE: Nm = Nm(tech::METAL_MAX_UNSLIT_WIDTH.0 * 2 / 3);
 
 /// Where the units sit and how far apart. Every unit has the same size, so one
 /// plan serves them all.
