@@ -205,6 +205,9 @@ pub const TOPMETAL1_MIM_SPACE: Nm = nm(600);
 pub const MIM_MIN_AREA_NM2: i64 = 1_300_000;
 /// MIM.g, greatest area of one MIM device in nm2 (5625 um2).
 pub const MIM_MAX_AREA_NM2: i64 = 5_625_000_000;
+/// MIM.gR, greatest total MIM area in nm2 (174800 um2). The kit's deck checks
+/// it on every cell, as a chip.
+pub const MIM_MAX_TOTAL_AREA_NM2: i64 = 174_800_000_000;
 
 // METAL SLITS, SECTION 7.3
 /// Slt.c, widest metal that needs no slit.

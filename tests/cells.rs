@@ -202,7 +202,7 @@ fn only_its_own_top_plate_lies_over_a_working_unit() {
 
 #[test]
 fn cap_arrays_at_the_limits_tile() {
-    for name in ["cap_unit_at_mim_a_and_f", "cap_unit_at_mim_g", "cap_rows_even"] {
+    for name in ["cap_unit_at_mim_a_and_f", "cap_total_at_mim_gr", "cap_rows_even"] {
         let description = case(name);
         let cell = tiler::tile(&description);
         let units = cell.shapes_on(Layer::Mim).count() as u32;

@@ -20,6 +20,8 @@ const REFUSED: &[&str] = &[
     "cap_columns_four",
     "cap_rows_odd",
     "cap_unit_over_mim_g",
+    "cap_unit_at_mim_g",
+    "cap_total_over_mim_gr",
     "cap_unit_under_mim_a",
     "cap_unit_under_mim_f",
     "cap_unit_off_grid",
@@ -137,9 +139,22 @@ fn cap_unit_over_mim_g_is_refused() {
 }
 
 #[test]
-fn cap_unit_at_mim_g_loads() {
-    let cap = load_cap("cap_unit_at_mim_g");
-    assert_eq!((cap.unit_w, cap.unit_l), (Nm(75_000), Nm(75_000)));
+fn cap_unit_at_mim_g_is_refused_by_mim_gr() {
+    // A unit at MIM.g meets it, but the smallest array of 32 such units breaks
+    // MIM.gR, which the kit's deck checks on every cell.
+    let message = refusal("cap_unit_at_mim_g", &["75 x 75 x 48 = 270000 um2 of MIM", "MIM.gR", "maximum 174800 um2"]);
+    assert!(!message.contains("over MIM.g "), "{message}");
+}
+
+#[test]
+fn cap_total_over_mim_gr_is_refused() {
+    refusal("cap_total_over_mim_gr", &["unit_w x unit_l x units = 74 x 74 x 32 = 175232 um2", "MIM.gR", "maximum 174800 um2"]);
+}
+
+#[test]
+fn cap_total_at_mim_gr_loads() {
+    let cap = load_cap("cap_total_at_mim_gr");
+    assert_eq!((cap.unit_w, cap.c2_units, cap.dummy_units()), (Nm(73_900), 4, 20));
 }
 
 #[test]

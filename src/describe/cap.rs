@@ -116,15 +116,18 @@ pub(super) fn cap(table: &toml::Table) -> Result<CapDescription, DescribeError> 
             ),
         });
     }
-    Ok(CapDescription { name, unit_w, unit_l, c2_units, columns, dummies })
+    let description = CapDescription { name, unit_w, unit_l, c2_units, columns, dummies };
+    total_area(&description)?;
+    Ok(description)
+}
+
+fn um2(nm2: i64) -> String {
+    let text = format!("{:.6}", nm2 as f64 / 1e6);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
 fn area(w: Nm, l: Nm) -> Result<(), DescribeError> {
     let area = w.0 * l.0;
-    let um2 = |nm2: i64| {
-        let text = format!("{:.6}", nm2 as f64 / 1e6);
-        text.trim_end_matches('0').trim_end_matches('.').to_string()
-    };
     let key = "unit_w x unit_l".to_string();
     let value = format!("{} x {} = {} um2", w.um(), l.um(), um2(area));
     if area < tech::MIM_MIN_AREA_NM2 {
@@ -132,6 +135,20 @@ fn area(w: Nm, l: Nm) -> Result<(), DescribeError> {
     }
     if area > tech::MIM_MAX_AREA_NM2 {
         return Err(DescribeError::AboveRule { key, value, rule: "MIM.g", maximum: format!("{} um2", um2(tech::MIM_MAX_AREA_NM2)) });
+    }
+    Ok(())
+}
+
+fn total_area(description: &CapDescription) -> Result<(), DescribeError> {
+    let units = 3 * description.c2_units + description.dummy_units();
+    let area = description.unit_w.0 * description.unit_l.0 * units as i64;
+    if area > tech::MIM_MAX_TOTAL_AREA_NM2 {
+        return Err(DescribeError::AboveRule {
+            key: "unit_w x unit_l x units".into(),
+            value: format!("{} x {} x {units} = {} um2 of MIM, dummies included", description.unit_w.um(), description.unit_l.um(), um2(area)),
+            rule: "MIM.gR",
+            maximum: format!("{} um2", um2(tech::MIM_MAX_TOTAL_AREA_NM2)),
+        });
     }
     Ok(())
 }

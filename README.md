@@ -115,6 +115,7 @@ A cap array holds two floating capacitors of `cap_cmim` units, C1 and C2 = C1 / 
 - Each column splits into an upper and a lower half. The upper halves, left to right, repeat the group order C1 top-P, C2 top-P, C1 top-N, C1 top-P, C2 top-N, C1 top-N. The lower half of column j holds the group of the upper half of column (columns - 1 - j).
 - So `columns` is a multiple of 6, and rows = 3 `c2_units` / `columns` must be a whole even number. Other values are refused as impossible to centre.
 - A unit is refused under MIM.a (1.14 um a side), under MIM.f (1.30 um2) or over MIM.g (5625 um2).
+- An array is refused when its MIM, dummies included, passes MIM.gR (174800 um2). The kit's deck checks that recommended limit on every cell, so even the smallest array of units at MIM.g cannot be signed off.
 
 The bottom plates of a half column are one Metal5 plate over a Metal4 shield on B. Their top plates, reached through Vmim, are one TopMetal1 pad. The pad runs into a TopMetal1 strap in the gap on its right, and the plate runs into a Metal5 line in the gap on its left. Upper halves leave the array upwards and lower halves downwards, between the dummies. Above and below the array the lines rise onto TopMetal1 and drop on four Metal5 buses, whose order swaps P and N between top and bottom. Returns join each port's two buses, P ports on the right and N ports on the left. Nothing but a unit's own top plate lies over it, and nothing is drawn on TopMetal2. Dummy units are joined in stacks, with a tab on the outward side where TopVia1 ties their top plates and stacked Via4s tie their bottom plates to the shield. The shield is cut into stripes under 20 um, each tied to both side bars of the substrate ring.
 
