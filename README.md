@@ -31,6 +31,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `pmos_unit` | `mos` | `sg13_lv_pmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, n-well ring |
 | `pair_interdigitated` | `diff_pair` | NMOS, ABAB units, common source, 4 fingers of 2 um by 0.5 um a side |
 | `pair_common_centroid` | `diff_pair` | NMOS, ABBA over BAAB, split sources, 8 fingers of 2 um by 1 um a side (the filter's input pair) |
+| `mirror_nmos` | `cascode_mirror` | NMOS, 1:4, mirror fingers of 2 um by 2 um, cascode fingers of 2 um by 1 um, output units on both sides of the input (the filter's tail sources) |
+| `mirror_pmos` | `cascode_mirror` | PMOS, 1:2, mirror fingers of 4 um by 2 um, cascode fingers of 4 um by 1 um (the filter's load sources) |
 | `res_trim` | `res_array` | `rppd`, 67 units of 3 um by 0.555 um in series, 8 taps, one dummy at each end (the trimmed Ra and Rdeg) |
 | `cap_c1c2` | `cap_array` | `cap_cmim`, 24 units of 11.13 um by 11.13 um in 6 columns and 4 rows, one ring of dummies, C1 = 3.00 pF and C2 = 1.50 pF floating (the filter's integrating capacitors) |
 
@@ -95,6 +97,7 @@ cells/pair_in.toml: finger_w = 0.145 is under Act.a (minimum 0.150 um)
 | `mos` | D G S B |
 | `diff_pair`, common source | DA DB GA GB S B |
 | `diff_pair`, split sources | DA DB GA GB SA SB B |
+| `cascode_mirror` | IN OUT VC S B |
 | `res_array` | A T0 ... T(taps - 1) B |
 | `cap_array` | C1P C1N C2P C2N B |
 
@@ -103,6 +106,8 @@ B is the guard ring: the substrate for NMOS and rppd, the n-well for PMOS. Dummy
 ## Layout
 
 A row of fingers has its source and drain rails on Metal2 below the Activ and its gate rails on Metal2 above it. Each diffusion has a column of contacts under a Metal1 strip that drops a Via1 on its rail. Fingers narrower than a contact pad get a contact pad of Activ. A common-centroid pair has two rows, joined net by net with Metal3 straps. With split sources the Activ is broken at every boundary between an A unit and a B unit, so the two sources never share a diffusion.
+
+A cascode mirror has its mirror row below its cascode row. The output units sit in equal numbers on both sides of the input units in each row, so both share one centroid. An odd ratio takes two input units. The input IN drives the mirror gates and is the input cascode's drain, and VC biases both cascodes.
 
 A resistor string is a row of rppd units at a fixed pitch, each a GatPoly strip under pSD and EXTBlock with a row of contacts at both heads. One SalBlock covers the bodies of all units, and its length is the unit's l. The netlister writes one `rppd` line for each unit, with the bend count `b=0`. Neighbouring positions are joined head to head on Metal1, alternately at the top and at the bottom, so the string runs left to right. Each of A and the taps has a Metal2 rail that runs from its via to the nearer side of the array, where its pin sits. Dummies sit at both ends. They stay in the netlist with both heads and the body on B, so that a simulation of the netlist holds every drawn unit. LVS drops them as shorted dummies.
 
