@@ -73,8 +73,7 @@ impl Row {
         };
         let activ_bottom = bottom + RAIL_PITCH * (diffusion_nets.len() as i64 - 1) + RAIL_WIDTH + RAIL_CLEARANCE + tech::POLY_ENDCAP;
         let activ_top = activ_bottom + self.finger_w;
-        let centre_y = activ_bottom + self.finger_w / 2;
-        let pad_top = if self.narrow() { centre_y - CONTACT_PAD / 2 + CONTACT_PAD } else { activ_top };
+        let pad_top = if self.narrow() { self.pad_centre(activ_bottom) - CONTACT_PAD / 2 + CONTACT_PAD } else { activ_top };
         let gate_contact_bottom = pad_top + GATE_CONTACT_RISE;
         let head_top = gate_contact_bottom + tech::CONT_SIZE + tech::POLY_ENCLOSE_CONT;
         let first_gate_rail = head_top + RAIL_CLEARANCE;
@@ -168,10 +167,16 @@ impl Row {
         DrawnRow { rails, top, activ }
     }
 
+    /// Centre height of the contact pads on a narrow finger. A finger width that
+    /// is an odd multiple of the grid has its middle off the grid, so the pads
+    /// sit on the grid point just below it.
+    fn pad_centre(&self, activ_bottom: Nm) -> Nm {
+        activ_bottom + half_on_grid(self.finger_w)
+    }
+
     fn contact_rows(&self, activ_bottom: Nm, activ_top: Nm) -> Vec<Nm> {
         if self.narrow() {
-            let centre = activ_bottom + self.finger_w / 2;
-            return vec![centre - tech::CONT_SIZE / 2];
+            return vec![self.pad_centre(activ_bottom) - tech::CONT_SIZE / 2];
         }
         let room = activ_top - activ_bottom - tech::ACTIV_ENCLOSE_CONT * 2;
         let pitch = tech::CONT_SIZE + tech::CONT_SPACE;
@@ -188,7 +193,7 @@ impl Row {
 
     fn contacts(&self, cell: &mut Cell, centre: Nm, activ_bottom: Nm, activ_top: Nm, net: &str) {
         if self.narrow() {
-            let pad = Rect::centred(centre, activ_bottom + self.finger_w / 2, CONTACT_PAD, CONTACT_PAD);
+            let pad = Rect::centred(centre, self.pad_centre(activ_bottom), CONTACT_PAD, CONTACT_PAD);
             cell.draw(Layer::Activ, pad, None);
         }
         for y in self.contact_rows(activ_bottom, activ_top) {
@@ -200,4 +205,25 @@ impl Row {
 /// Half a length, rounded down to the drawing grid.
 pub fn half_on_grid(length: Nm) -> Nm {
     Nm(length.0 / 2 / tech::GRID.0 * tech::GRID.0)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    // GRID
+    #[test]
+    fn narrow_fingers_of_odd_width_stay_on_the_grid() {
+        for width in [150, 155, 165, 205, 295] {
+            let elements = vec![Element::Diffusion("S".into()), Element::Gate("G".into()), Element::Diffusion("D".into())];
+            let row = Row { device: Device::LvNmos, finger_w: Nm(width), l: tech::GATE_MIN_LENGTH, elements };
+            let mut cell = Cell::new("row");
+            row.draw(&mut cell, Nm(0), Nm(0), &["S".into(), "D".into()], &["G".into()]);
+            for shape in &cell.shapes {
+                let r = shape.rect;
+                let on_grid = [r.left, r.bottom, r.right, r.top].iter().all(|edge| edge.0 % tech::GRID.0 == 0);
+                assert!(on_grid, "finger_w {width} nm puts {:?} off the grid at {r:?}", shape.layer);
+            }
+        }
+    }
 }
