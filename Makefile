@@ -7,10 +7,10 @@ LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all views check test rules rules-test signoff clean
+.PHONY: all views study fixtures check test rules rules-test signoff clean
 .DELETE_ON_ERROR:
 
-all: views
+all: views study
 
 views: $(GDS) $(LEF) $(SPICE)
 
@@ -26,6 +26,19 @@ build/lef/%.lef: cells/%.toml $(PIPLOOM)
 
 build/spice/%.spice: cells/%.toml $(PIPLOOM)
 	$(PIPLOOM) netlist $< build/spice
+
+# INDUCTOR STUDY
+TABLES := tests/fixtures/inductor_table1.csv tests/fixtures/inductor_table2.csv
+
+study: doc/inductor_study.md
+
+doc/inductor_study.md: $(TABLES) $(PIPLOOM)
+	$(PIPLOOM) study $(TABLES) $@
+
+# Cuts both tables again from the reference paper's text copy, given as REFERENCE.
+fixtures:
+	@test -n "$(REFERENCE)" || { echo "make fixtures needs REFERENCE, the reference paper's text copy"; exit 1; }
+	$(PYTHON_EXE) scripts/cut_tables.py $(REFERENCE) tests/fixtures
 
 # CHECKS
 test: views

@@ -2,6 +2,7 @@
 
 pub mod describe;
 pub mod geometry;
+pub mod inductor;
 pub mod layout;
 pub mod netlist;
 pub mod pending;

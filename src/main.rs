@@ -2,9 +2,9 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use piploom::describe::{self, Description};
-use piploom::{layout, netlist, report, tiler};
+use piploom::{inductor, layout, netlist, report, tiler};
 
-const USAGE: &str = "usage: piploom layout|netlist|lef DESCRIPTION OUTPUT_FOLDER\n       piploom report DESCRIPTION";
+const USAGE: &str = "usage: piploom layout|netlist|lef DESCRIPTION OUTPUT_FOLDER\n       piploom report DESCRIPTION\n       piploom study TABLE1 TABLE2 OUTPUT.md";
 
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
@@ -18,6 +18,12 @@ fn main() -> ExitCode {
 }
 
 fn run(arguments: &[String]) -> Result<(), String> {
+    if let [command, table1, table2, output] = arguments {
+        if command == "study" {
+            return study(table1, table2, output);
+        }
+    }
+
     let (command, description_path) = match arguments {
         [command, path, ..] => (command.as_str(), Path::new(path)),
         _ => return Err(USAGE.into()),
@@ -56,4 +62,10 @@ fn run(arguments: &[String]) -> Result<(), String> {
         }
         _ => Err(USAGE.into()),
     }
+}
+
+fn study(table1: &str, table2: &str, output: &str) -> Result<(), String> {
+    let entries = inductor::study::run(Path::new(table1), Path::new(table2)).map_err(|e| e.to_string())?;
+    let command = format!("piploom study {table1} {table2} {output}");
+    std::fs::write(output, inductor::study::markdown(&entries, &command)).map_err(|e| format!("{output}: {e}"))
 }
