@@ -5,7 +5,7 @@ piploom compiles typed cell descriptions into layout, abstract and netlist views
 ## Set-up
 
 ```
-make          # builds the crate and every view of every cell into build/
+make          # builds the crate, every view of every cell into build/ and doc/inductor_study.md
 make rules    # the layout rule script on every GDS in build/gds
 make check    # cargo test, the rule script and its tests, then signoff run signoff/piploom.toml, then prints signoff/pending
 ```
