@@ -29,7 +29,10 @@ def cut(lines, caption, columns):
         if len(fields) != columns:
             sys.exit(f"cut_tables: {caption} row {line!r} has {len(fields)} fields, not {columns}")
         for field in fields[1:]:
-            float(field)
+            try:
+                float(field)
+            except ValueError:
+                sys.exit(f"cut_tables: {caption} row {line!r} holds {field!r}, which is not a number")
         rows.append(fields)
 
     numbers = [int(row[0]) for row in rows]
