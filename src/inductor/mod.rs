@@ -4,6 +4,7 @@ use std::fmt;
 pub mod asgaran;
 pub mod greenhouse;
 pub mod jenei;
+pub mod lumped;
 pub mod mohan;
 pub mod study;
 

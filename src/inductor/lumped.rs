@@ -1,0 +1,134 @@
+use std::f64::consts::PI;
+use std::fmt;
+
+// CONSTANTS
+pub const MU0: f64 = 1.256_637_062_12e-6;
+pub const EPSILON0: f64 = 8.854_187_812_8e-12;
+
+/// Relative permittivity of the oxide stack, as the process specification's
+/// oxide thickness extraction takes it ("SG13G2 Open Source Process
+/// Specification", section 4, A.x).
+pub const OXIDE_PERMITTIVITY: f64 = 3.9;
+
+/// Relative permittivity of silicon. The process specification gives none, so
+/// we use the material constant.
+pub const SILICON_PERMITTIVITY: f64 = 11.9;
+
+/// TopMetal2 sheet resistance RSTM2, target, section 2.13.
+pub const TOPMETAL2_SHEET_OHM: f64 = 11e-3;
+
+/// TopMetal2 thickness TTM2, section 2.16.
+pub const TOPMETAL2_THICKNESS_M: f64 = 3.0e-6;
+
+/// Substrate resistivity RSBLK, target 50 ohm cm, section 2.13.
+pub const SUBSTRATE_RESISTIVITY_OHM_M: f64 = 0.50;
+
+/// Oxide under TopMetal2 over field, section 2.16, in nanometres: TSTI, TILD0,
+/// TMET1, TILD1, TMET2, TILD2, TMET3, TILD3, TMET4, TILD4, TMET5, TILDTM1,
+/// TTM1 and TILTM2. The metal layers count because the spiral keeps every
+/// lower metal out, so their levels are filled with oxide.
+const STACK_NM: [f64; 14] = [400.0, 640.0, 420.0, 540.0, 490.0, 540.0, 490.0, 540.0, 490.0, 540.0, 490.0, 850.0, 2000.0, 2800.0];
+
+/// Height of the TopMetal2 bottom face over the silicon surface.
+pub fn oxide_height() -> f64 {
+    STACK_NM.iter().sum::<f64>() * 1e-9
+}
+
+/// TopMetal2 to substrate capacitance per area of drawn metal, in F/m2.
+pub fn area_capacitance() -> f64 {
+    OXIDE_PERMITTIVITY * EPSILON0 / oxide_height()
+}
+
+/// TopMetal2 to substrate capacitance per length of metal edge, in F/m.
+///
+/// The process specification lists no TopMetal2 to substrate capacitance, so
+/// we take the edge term of Sakurai and Tamaru's single line over a plane,
+/// 2.80 (t/h)^0.222 for both edges, with t and h from the stack above.
+pub fn fringe_capacitance() -> f64 {
+    OXIDE_PERMITTIVITY * EPSILON0 * 1.40 * (TOPMETAL2_THICKNESS_M / oxide_height()).powf(0.222)
+}
+
+/// Skin depth of TopMetal2 at a frequency.
+pub fn skin_depth(frequency: f64) -> f64 {
+    let resistivity = TOPMETAL2_SHEET_OHM * TOPMETAL2_THICKNESS_M;
+    (resistivity / (PI * frequency * MU0)).sqrt()
+}
+
+// ERRORS
+#[derive(Debug, Clone, PartialEq)]
+pub struct LumpedError {
+    pub input: &'static str,
+    pub value: f64,
+}
+
+impl fmt::Display for LumpedError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{} = {} is refused: the lumped network needs a positive finite number", self.input, self.value)
+    }
+}
+
+impl std::error::Error for LumpedError {}
+
+// NETWORK
+/// The spiral's network of "Comparison of Models for Integrated Inductors in
+/// CMOS Technology", Fig. 1, without the turn to underpass capacitance Cs.
+/// Values are in henries, ohms and farads.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Lumped {
+    pub ls: f64,
+    pub rs: f64,
+    pub cox: f64,
+    pub csi: f64,
+    pub rsi: f64,
+}
+
+impl Lumped {
+    /// Builds the network of one spiral from its inductance, its conductor's
+    /// total length and width, its outer dimension and the frequency at which
+    /// Rs is taken. Lengths are in metres.
+    pub fn new(inductance: f64, length: f64, width: f64, outer: f64, frequency: f64) -> Result<Lumped, LumpedError> {
+        for (input, value) in [("inductance", inductance), ("length", length), ("width", width), ("outer", outer), ("frequency", frequency)] {
+            if !(value.is_finite() && value > 0.0) {
+                return Err(LumpedError { input, value });
+            }
+        }
+
+        // Series branch
+        let delta = skin_depth(frequency);
+        let effective = delta * (1.0 - (-TOPMETAL2_THICKNESS_M / delta).exp());
+        let rs = TOPMETAL2_SHEET_OHM * TOPMETAL2_THICKNESS_M * length / (width * effective);
+
+        // Oxide
+        let area = length * width;
+        let perimeter = 2.0 * (length + width);
+        let cox = area_capacitance() * area + fringe_capacitance() * perimeter;
+
+        // Substrate
+        // The field under a plate of side outer reaches about outer into the
+        // bulk, so we take that as the depth of a block of the spiral's footprint.
+        let footprint = outer * outer;
+        let rsi = SUBSTRATE_RESISTIVITY_OHM_M * outer / footprint;
+        let csi = SILICON_PERMITTIVITY * EPSILON0 * footprint / outer;
+
+        Ok(Lumped { ls: inductance, rs, cox, csi, rsi })
+    }
+
+    /// Ls over mu0, a length in metres.
+    pub fn ls_over_mu0(&self) -> f64 {
+        self.ls / MU0
+    }
+
+    /// The ngspice subcircuit with ports LA, LB and SUB.
+    pub fn subcircuit(&self, name: &str) -> String {
+        let mut text = format!(".subckt {name} LA LB SUB\n.param mu0 = {MU0:.11e}\n");
+        text += &format!("Ls LA mid {{mu0 * {:.9e}}}\n", self.ls_over_mu0());
+        text += &format!("Rs mid LB {:.9e}\n", self.rs);
+        for port in ["LA", "LB"] {
+            let node = format!("sub_{}", port.to_lowercase());
+            text += &format!("Cox_{port} {port} {node} {:.9e}\n", self.cox / 2.0);
+            text += &format!("Csi_{port} {node} SUB {:.9e}\n", self.csi / 2.0);
+            text += &format!("Rsi_{port} {node} SUB {:.9e}\n", self.rsi * 2.0);
+        }
+        text + &format!(".ends {name}\n")
+    }
+}
