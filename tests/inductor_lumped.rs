@@ -43,15 +43,14 @@ fn substrate_matches_the_hand_calculation() {
     close("Csi", network.csi, 10.537e-15);
 }
 
-/// Magic's TopMetal2 coefficients over substrate in the kit's extraction
-/// rules are 3.233 aF/um2 and 31.175 aF/um, so the same line extracts at
-/// 14.549 + 56.427 = 70.976 fF. Ours is 11 % above it, and an area term alone
-/// would hold 19 % of it.
+/// Magic extracted 70.975 fF from a drawn 900 um by 5 um TopMetal2 line, its
+/// 3.233 aF/um2 and 31.175 aF/um over substrate. Ours is 11 % above it, and an
+/// area term alone would hold 19 % of it.
 #[test]
-fn cox_is_near_magic_coefficients_and_far_from_area_only() {
+fn cox_is_near_magic_and_far_from_area_only() {
     let cox = geometry_3().cox;
-    let magic = 70.976e-15;
-    println!("Cox: piploom {:.2} fF, Magic's coefficients {:.2} fF", cox * 1e15, magic * 1e15);
+    let magic = 70.975e-15;
+    println!("Cox: piploom {:.2} fF, Magic {:.2} fF", cox * 1e15, magic * 1e15);
     assert!((cox / magic - 1.0).abs() < 0.15, "Cox {cox} against {magic}");
     assert!(13.837e-15 / magic < 0.25);
 }
