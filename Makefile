@@ -7,10 +7,10 @@ LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all views study fixtures check test rules rules-test signoff clean
+.PHONY: all views study inductors fixtures check test rules rules-test signoff clean
 .DELETE_ON_ERROR:
 
-all: views study
+all: views study inductors
 
 views: $(GDS) $(LEF) $(SPICE)
 
@@ -31,6 +31,11 @@ build/spice/%.spice: cells/%.toml $(PIPLOOM)
 TABLES := tests/fixtures/inductor_table1.csv tests/fixtures/inductor_table2.csv
 
 study: doc/inductor_study.md
+
+# Lumped subcircuits of every Table 1 geometry, Rs at 1 GHz
+inductors: $(TABLES) $(PIPLOOM)
+	$(PIPLOOM) inductors tests/fixtures/inductor_table1.csv 1e9 build/inductor
+
 
 doc/inductor_study.md: $(TABLES) $(PIPLOOM)
 	$(PIPLOOM) study $(TABLES) $@

@@ -2,6 +2,7 @@ use std::path::PathBuf;
 use std::process::Command;
 
 use piploom::inductor::lumped::Lumped;
+use piploom::inductor::{greenhouse, Spiral};
 use piploom::simulate::{agree, value, SimulateError};
 
 const FREQUENCY_HZ: f64 = 10e6;
@@ -10,8 +11,7 @@ const RESULT: &str = "ls_read";
 const CELL: &str = "spiral_lumped";
 
 /// A Table 1 geometry of "Comparison of Models for Integrated Inductors in
-/// CMOS Technology", with its conductor length summed by hand over the turns'
-/// centre lines.
+/// CMOS Technology" and the Ls written for it.
 struct Geometry {
     name: &'static str,
     inductance: f64,
@@ -21,10 +21,12 @@ struct Geometry {
 }
 
 // GEOMETRIES
-/// Geometry 3: s 5 um, w 5 um, dout 100 um, 3 turns, 4 x (95 + 75 + 55) um.
+/// Geometry 3: s 5 um, w 5 um, dout 100 um, 3 turns, with the Greenhouse sum
+/// as Ls (plan review R8).
 fn geometry_3() -> Geometry {
-    let inductance = 1.09e-9;
-    Geometry { name: "g03", inductance, length: 900e-6, width: 5e-6, outer: 100e-6 }
+    let spiral = Spiral::top_metal2(5.0, 5.0, 100.0, 3.0).unwrap();
+    let inductance = greenhouse::inductance(&spiral);
+    Geometry { name: "g03", inductance, length: spiral.total_length(), width: 5e-6, outer: 100e-6 }
 }
 
 /// Geometry 2: s 2 um, w 5 um, dout 300 um, 6 turns, 4 x (295 + 281 + ... + 225) um,
