@@ -36,7 +36,7 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - An area-only Cox holds 21 % of Magic's capacitance at 5 um width, so a spiral's own extracted netlist fails the half-capacitance rule.
      - Breaks CI for 12 spirals
      - Cox carries the fringe term of the process specification.
-     - Not built yet. Comes with the inductor's lumped network and the spiral cells.
+     - Cox in ``src/inductor/lumped.rs`` carries an area and a fringe term, held to hand values in ``cox_matches_the_hand_calculation`` and ``cox_is_near_magic_and_far_from_area_only`` in ``tests/inductor_lumped.rs``. The process specification gives no TopMetal2 to substrate capacitance, so both terms are derived (``doc/inductor_network.md``). The signoff pex of each spiral comes with the spiral cells.
    * - R6
      - ``diff_pair`` had one source rail. In ABBA every A to B boundary then shares a diffusion, so split sources merge and Rdeg is shorted.
      - Breaks the flow at ota_fd
@@ -51,7 +51,7 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - No test caught Ls written without mu0, because LVS compares two files that both carry the wrong Ls.
      - A planted fault goes uncaught
      - A test reads Ls from the written subcircuit, runs an ngspice ``.ac`` at 10 MHz and holds Im(Z)/w to the Greenhouse value within 2 %.
-     - Not built yet. Comes with the inductor models and the ``ls_without_mu0`` fault.
+     - ``ls_reads_back_from_the_written_subcircuit`` in ``tests/inductor_readback.rs`` writes the subcircuit of Table 1 geometry 3 with the Greenhouse Ls, runs an ngspice ``.ac`` at 10 MHz and holds Im(Z)/w to it within 2 %. It is the command of the ``ls_without_mu0`` fault, which signoff's faults check catches.
    * - R9
      - CI did not fit 60 minutes on 2 cores.
      - Breaks CI on a 2-core machine
