@@ -131,3 +131,7 @@ LVS drops the dummies, which are shorted, from both sides and does not count the
 For a cap array `piploom report` prints C1 and C2 in pF as the floating value between P and N. The values come from the area capacitance CMIMA of 1.5 fF/um2 and the perimeter capacitance CMIMP of 40 aF/um in "SG13G2 Open Source Process Specification", section 2.12. The kit's `cap_cmim` model carries the same values. Plate and wiring parasitics are left to signoff's extraction.
 
 `tests/cap_sim.rs` checks these against a second simulation. It runs ngspice on the netlisted cell with the kit's models at the typical corner, drives P and N with +0.5 V and -0.5 V at 1 MHz, and holds each reported value within 5 % of the measured one. It writes the comparison to `target/tmp/cap_sim_agree/comparison.md`, and it fails when ngspice, `PDK_ROOT` or the models are missing.
+
+## Inductor models
+
+The square spiral on TopMetal2 is modelled in `src/inductor/`. The Greenhouse sum over every pair of parallel segments is the reference, and the Mohan, Jenei and Asgaran closed forms are compared with it. `make` runs the fifteen Table 1 geometries of "Comparison of Models for Integrated Inductors in CMOS Technology" through every model into `doc/inductor_study.md`, and writes one lumped subcircuit (Ls, Rs, Cox, Csi, Rsi) a geometry into `build/inductor/`. The corrections to the printed equations are in `doc/inductor_models.md` and the network in `doc/inductor_network.md`. A closed form that lands outside 15 % of the Greenhouse sum on geometries 1 to 6 and 8 to 11 is listed in `signoff/pending` as `study:inductor:MODEL:gNN`; none does now.
