@@ -1,20 +1,10 @@
 use std::f64::consts::{PI, SQRT_2};
 
-use super::{Spiral, MU0};
-
-/// Asgaran's terms in henries, the negative one as a magnitude. The positive
-/// term is eq. 11 as we re-derived it from Grover's mutual of offset filaments.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Terms {
-    pub self_term: f64,
-    pub positive: f64,
-    pub negative: f64,
-}
+use super::{Spiral, Terms, MU0};
 
 /// Eqs. 9 and 10 with our re-derived eq. 11.
 pub fn inductance(spiral: &Spiral) -> f64 {
-    let terms = terms(spiral);
-    terms.self_term + terms.positive - terms.negative
+    terms(spiral).total()
 }
 
 pub fn terms(spiral: &Spiral) -> Terms {

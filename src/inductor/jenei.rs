@@ -1,18 +1,9 @@
 use std::f64::consts::PI;
 
-use super::{Spiral, MU0};
-
-/// The three terms of eqs. 6 to 8 in henries, the negative one as a magnitude.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Terms {
-    pub self_term: f64,
-    pub positive: f64,
-    pub negative: f64,
-}
+use super::{Spiral, Terms, MU0};
 
 pub fn inductance(spiral: &Spiral) -> f64 {
-    let terms = terms(spiral);
-    terms.self_term + terms.positive - terms.negative
+    terms(spiral).total()
 }
 
 pub fn terms(spiral: &Spiral) -> Terms {

@@ -68,6 +68,21 @@ impl Segment {
     }
 }
 
+/// The self, positive mutual and negative mutual terms of a closed form in
+/// henries, the negative one as a magnitude.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Terms {
+    pub self_term: f64,
+    pub positive: f64,
+    pub negative: f64,
+}
+
+impl Terms {
+    pub fn total(&self) -> f64 {
+        self.self_term + self.positive - self.negative
+    }
+}
+
 /// A square spiral, every length in metres.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Spiral {

@@ -1,7 +1,7 @@
 use std::fmt;
 use std::path::Path;
 
-use super::{asgaran, greenhouse, jenei, mohan, Spiral};
+use super::{asgaran, greenhouse, jenei, mohan, Spiral, Terms};
 
 /// Widest deviation of a closed form from our Greenhouse sum.
 pub const BAND: f64 = 0.15;
@@ -164,7 +164,7 @@ pub struct Entry {
     pub paper: PaperValues,
     pub greenhouse: greenhouse::Sums,
     pub models: [f64; 4],
-    pub asgaran: asgaran::Terms,
+    pub asgaran: Terms,
 }
 
 impl Entry {
