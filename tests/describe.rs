@@ -4,6 +4,9 @@ use std::process::Command;
 use piploom::describe::{self, CapDescription, Description, Pattern};
 use piploom::geometry::Nm;
 
+mod common;
+use common::{case, refusal};
+
 // CASES
 const REFUSED: &[&str] = &[
     "unknown_key",
@@ -31,28 +34,9 @@ const REFUSED: &[&str] = &[
     "cap_missing_columns",
 ];
 
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/describe").join(format!("{name}.toml"))
-}
-
 fn load(name: &str) -> Description {
     let path = case(name);
     describe::load(&path).unwrap_or_else(|e| panic!("{} was refused: {e}", path.display()))
-}
-
-/// The refusal of a case, checked to begin with its path and to name every fragment.
-fn refusal(name: &str, fragments: &[&str]) -> String {
-    let path = case(name);
-    let message = match describe::load(&path) {
-        Ok(description) => panic!("{} loaded as {description:?}", path.display()),
-        Err(e) => e.to_string(),
-    };
-    let prefix = format!("{}: ", path.display());
-    assert!(message.starts_with(&prefix), "{message:?} does not begin with {prefix:?}");
-    for fragment in fragments {
-        assert!(message.contains(fragment), "{message:?} does not name {fragment:?}");
-    }
-    message
 }
 
 // KEYS

@@ -7,6 +7,9 @@ use piploom::geometry::Nm;
 use piploom::netlist;
 use piploom::report::res_array::{figures, trim_range, unit_ohm, ResFigures, Tap, TRIM_TOLERANCE};
 
+mod common;
+use common::{case, refusal};
+
 // CASES
 const REFUSED: &[&str] = &[
     "res_unknown_key",
@@ -20,10 +23,6 @@ const REFUSED: &[&str] = &[
     "res_series_18",
     "res_tap_outside",
 ];
-
-fn case(name: &str) -> PathBuf {
-    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/describe").join(format!("{name}.toml"))
-}
 
 fn res_array(path: &Path) -> ResArrayDescription {
     match describe::load(path) {
@@ -39,20 +38,6 @@ fn load_case(name: &str) -> ResArrayDescription {
 
 fn res_trim() -> ResArrayDescription {
     res_array(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/res_trim.toml"))
-}
-
-/// The refusal of a case, checked to begin with its path and to name every fragment.
-fn refusal(name: &str, fragments: &[&str]) {
-    let path = case(name);
-    let message = match describe::load(&path) {
-        Ok(description) => panic!("{} loaded as {description:?}", path.display()),
-        Err(e) => e.to_string(),
-    };
-    let prefix = format!("{}: ", path.display());
-    assert!(message.starts_with(&prefix), "{message:?} does not begin with {prefix:?}");
-    for fragment in fragments {
-        assert!(message.contains(fragment), "{message:?} does not name {fragment:?}");
-    }
 }
 
 // KEYS
