@@ -5,7 +5,7 @@ CELLS := $(notdir $(basename $(wildcard cells/*.toml)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
-SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs)
+SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
 .PHONY: all views study inductors fixtures check test rules rules-test signoff clean
 .DELETE_ON_ERROR:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any design work. Eleven faults came out of that review and the plan was fixed for each. This table restates each fault in our terms, with the case that fails, its severity, the fix and the test or run that covers it. Where the part is not built yet, the last column says so and the row in ``signoff/pending`` that keeps it open.
+The table holds the fourteen faults found in the plan, R1 to R14, each restated in our terms with the case that fails, its severity, the fix and the test or run that covers it. Where the part is not built yet, the last column says so and names the row in ``signoff/pending`` that keeps it open.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,23 @@ The plan was reviewed once before any design work. Eleven faults came out of tha
      - A planted fault is not caught by hd3
      - The plan no longer claims that hd3 catches it.
      - Not built yet. The ``half_w_pair_hd3`` fault comes with the filter.
+   * - R12
+     - With the input pair at 16 um by 1 um a side (the size of R10), a = 0.5 and G trimmed to about 292 uS at ss and 125 C, each side needs 103 uA. The four transconductors and the replica then draw about 1.03 mA in their tails alone. The replica's low-gate source sits at 0.120 V, under the 137 mV that a tail needs in saturation at 398 K, so the replica stops matching the transconductors at that corner. A pair of 64 um by 1 um a side needs 51 uA a side, with its source at 0.30 V. A bare-device check with the source grounded and 0.5 V across the device, without body effect or compression, gave 74 uA a side for 16 um by 1 um and 37 uA for 64 um by 1 um at gm = 584 uS, ss and 125 C. The fault holds with either figure.
+     - Breaks supply_current at ss_hot and ff_hot_slow_rc
+     - The offset budget keeps at least 16 um2 of gate a side, at a W/L near 64. The sizing code holds the supply budget at the hot slow-RC corners with the real W/L and checks that every tail is in saturation there.
+     - Not built yet. The sizing code's supply and headroom columns at ss_hot and the supply row at all nine corners will cover it. It stays open as ``unbuilt:code:gmid_sizing`` and ``piploom:spec:supply_current``.
+   * - R13
+     - The kit's front-end deck runs GFil.i (GatPoly nofill at most 400 um by 400 um) on every cell. The plan's marker set over an 810 um square, the size of Table 1 geometries 12 to 15, gave exactly one DRC error, GFil.i. The back-end run and the maximal deck were clean. Pieces that touch do not help, because the rule takes the box of each merged shape.
+     - Breaks drc for four spiral cells
+     - On a spiral wider than 400 um the GatPoly nofill is drawn as separate tiles of at most 400 um on a side.
+     - Not built yet. The drc of ``spiral_g12`` to ``spiral_g15`` in ``signoff run signoff/piploom.toml`` and a 420 um marker case among the spiral's tests will cover it. It stays open as ``unbuilt:cell:spiral``.
+   * - R14
+     - The start-up bench passed when the nodes reached the .op. A circuit with a dead state can give an .op in that state too, so the bench would pass a part that never starts.
+     - Hides a start-up failure
+     - The bench's targets are the designed values. VTUNE must lie inside its range, the replica's output must reach 4 IBIAS within 2 % and both common modes must lie within 5 mV of VCM. The bench prints no figure unless all three are reached.
+     - Not built yet. The startup bench at every corner and a planted case with the start-up path removed, which must print no figure, will cover it. It stays open as ``unbuilt:cell:gm_tune``.
+
+R1 to R11 came out of the plan review before any design work, and R12 to R14 out of a later round, after the architecture changed. The plan was fixed for each fault.
 
 Second review
 -------------
@@ -84,20 +101,20 @@ A second reading of the plan and the specification found five cases. Each held f
    * - 1
      - No bench starts the tuning loop from zero. With IBIAS at 0 any VTUNE satisfies the loop, and a part whose replica collapses at a high VTUNE still passes every ``.op`` row.
      - Not built yet
-     - ``unbuilt:cell:gm_tune``; the supply bench gets a transient from zero in both supply orders.
+     - ``unbuilt:cell:gm_tune``. The supply bench gets a transient from zero in both supply orders.
    * - 2
      - The two common-mode loops and the tuning loop can grow slowly while ``.op``, ``.ac``, ``.noise`` and a 1.2 us hd3 run all pass.
      - Not built yet
-     - ``unbuilt:cell:ota_fd`` and ``unbuilt:cell:gm_tune``; a pulse bench at every corner that must settle.
+     - ``unbuilt:cell:ota_fd`` and ``unbuilt:cell:gm_tune``. A pulse bench at every corner must settle.
    * - 3
      - The spiral's LVS stand-in reads turns, width and spacing only, so an open underpass or a wrong dout passes.
      - Not built yet
-     - ``unbuilt:check:gds_readback``; the read-back also measures dout and traces LA to LB.
+     - ``unbuilt:check:gds_readback``. The read-back also measures dout and traces LA to LB.
    * - 4
      - An unspecified output load adds to C2. With 5 pF per side Q becomes 1.15 and the response peaks by 2.1 dB at f0 = 6.0 MHz, which trim cannot mend.
      - Not built yet
-     - ``unbuilt:cell:gmc_lpf``; a load range in the port table, C2 sized with it, benches at both ends and a passband peak figure.
+     - ``unbuilt:cell:gmc_lpf``. The port table gets a load range and C2 is sized with it. The benches run at both ends of the range, and the ac bench prints a passband peak figure.
    * - 5
      - IBIAS times Ra is 38 mV, so a 5.1 mV replica offset moves G Ra to 1.15 and can take the trimmed supply current past 800 uA.
      - Not built yet
-     - ``unbuilt:cell:gm_tune``; the replica offset is budgeted and the trimmed ac and supply benches run over mismatch at the hot slow-RC corners.
+     - ``unbuilt:cell:gm_tune``. The replica offset is budgeted, and the trimmed ac and supply benches run over mismatch at the hot slow-RC corners.

@@ -6,11 +6,14 @@ use lef21::{
     LefPort, LefShape,
 };
 
-use crate::geometry::{Cell, Nm, Rect};
+use crate::geometry::{Nm, Rect};
+use crate::output;
+use crate::tiler::Cell;
+use crate::Error;
 
 // GDS
-/// One structure, nanometre database units, fixed dates so that a rebuild
-/// writes the same bytes.
+/// The GDS library of a cell: one structure, nanometre database units, and
+/// fixed dates so that a rebuild writes the same bytes.
 pub fn gds(cell: &Cell) -> GdsLibrary {
     let mut structure = GdsStruct::new(&cell.name);
     structure.dates = fixed_dates();
@@ -19,7 +22,7 @@ pub fn gds(cell: &Cell) -> GdsLibrary {
         structure.elems.push(boundary(layer, datatype, &shape.rect));
     }
     for port in &cell.ports {
-        let (layer, datatype) = port.layer.pin_gds().expect("ports are on metal");
+        let (layer, datatype) = port.layer.pin_gds().expect("the tiler labels ports on Metal1, Metal2, Metal3 or Metal5 only");
         structure.elems.push(boundary(layer, datatype, &port.rect));
         let centre = GdsPoint::new(
             ((port.rect.left.0 + port.rect.right.0) / 2) as i32,
@@ -57,8 +60,13 @@ fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
     })
 }
 
-pub fn write_gds(cell: &Cell, path: &Path) -> Result<(), String> {
-    gds(cell).save(path).map_err(|e| format!("{}: {e:?}", path.display()))
+pub fn write_gds(cell: &Cell, path: &Path) -> Result<(), Error> {
+    let mut bytes = Vec::new();
+    gds(cell).write(&mut bytes).map_err(|_| Error::Unwritable {
+        file: path.display().to_string(),
+        reason: "the GDS library could not be encoded".into(),
+    })?;
+    output::write(path, &bytes)
 }
 
 // LEF
@@ -76,7 +84,7 @@ fn lef_rect(rect: &Rect) -> LefGeometry {
 /// A block abstract: each port's metal as its pin, every other metal shape as
 /// an obstruction.
 pub fn lef(cell: &Cell) -> LefLibrary {
-    let bbox = cell.bounding_box().expect("a drawn cell");
+    let bbox = cell.bounding_box().unwrap_or(Rect::new(Nm(0), Nm(0), Nm(0), Nm(0)));
     let mut lef_macro = LefMacro::new(&cell.name);
     lef_macro.class = Some(LefMacroClass::Block { tp: None });
     lef_macro.origin = Some(LefPoint::new(decimal(Nm(0)), decimal(Nm(0))));
@@ -121,6 +129,10 @@ fn push_geometry(layers: &mut Vec<LefLayerGeometries>, name: &str, rect: &Rect) 
     }
 }
 
-pub fn write_lef(cell: &Cell, path: &Path) -> Result<(), String> {
-    lef(cell).save(path).map_err(|e| format!("{}: {e:?}", path.display()))
+pub fn write_lef(cell: &Cell, path: &Path) -> Result<(), Error> {
+    let text = lef(cell).to_string().map_err(|_| Error::Unwritable {
+        file: path.display().to_string(),
+        reason: "the LEF library could not be encoded".into(),
+    })?;
+    output::write(path, text.as_bytes())
 }

@@ -1,12 +1,11 @@
-//! Typed cell descriptions compiled into SG13G2 layout, LEF and ngspice views.
-
-pub mod describe;
+pub mod error;
 pub mod geometry;
 pub mod inductor;
+pub mod kinds;
 pub mod layout;
 pub mod netlist;
-pub mod pending;
-pub mod report;
-pub mod simulate;
+pub mod output;
 pub mod tech;
 pub mod tiler;
+
+pub use error::Error;

@@ -1,4 +1,57 @@
+use serde::Deserialize;
+
 use crate::geometry::Nm;
+
+// KIT, PORTS AND DEVICES
+/// The one kit that descriptions may name.
+pub const KIT: &str = "ihp-sg13g2";
+
+/// The body pin of every cell: the guard ring, tied to the substrate or the n-well.
+pub const BODY: &str = "B";
+
+/// MOS devices of the kit that the tiler draws.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+pub enum Device {
+    #[serde(rename = "sg13_lv_nmos")]
+    LvNmos,
+    #[serde(rename = "sg13_lv_pmos")]
+    LvPmos,
+}
+
+impl Device {
+    pub fn model(self) -> &'static str {
+        match self {
+            Device::LvNmos => "sg13_lv_nmos",
+            Device::LvPmos => "sg13_lv_pmos",
+        }
+    }
+
+    pub fn is_pmos(self) -> bool {
+        self == Device::LvPmos
+    }
+
+    /// The ring that ties this device's body.
+    pub fn guard(self) -> Guard {
+        match self {
+            Device::LvNmos => Guard::Substrate,
+            Device::LvPmos => Guard::Nwell,
+        }
+    }
+}
+
+/// Guard rings: ptap in the substrate, ntap in an n-well.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Deserialize)]
+#[serde(rename_all = "snake_case")]
+pub enum Guard {
+    Substrate,
+    Nwell,
+}
+
+/// The kit's name for the resistor the tiler draws.
+pub const RPPD_MODEL: &str = "rppd";
+
+/// The kit's name for the MIM capacitor the tiler draws.
+pub const MIM_MODEL: &str = "cap_cmim";
 
 /// Drawing layers, numbered as in the kit's layer map (sg13g2.map) and
 /// "SG13G2 Open Source Layout Rules", section 2.
@@ -258,3 +311,20 @@ pub const MIM_MAX_SIDE: Nm = nm(100_000);
 pub const MIM_AREA_CAPACITANCE: f64 = 1.5;
 /// CMIMP, perimeter capacitance in fF/um, section 2.12 (40 aF/um).
 pub const MIM_PERIMETER_CAPACITANCE: f64 = 0.040;
+
+// TOPMETAL2 FIGURES
+// "SG13G2 Open Source Process Specification", target values.
+/// TTM2, thickness in um, section 2.16.
+pub const TOPMETAL2_THICKNESS_UM: f64 = 3.0;
+/// RSTM2, sheet resistance in ohm per square, section 2.13.
+pub const TOPMETAL2_SHEET_OHM: f64 = 11e-3;
+/// RSBLK, substrate resistivity in ohm m (50 ohm cm), section 2.13.
+pub const SUBSTRATE_RESISTIVITY_OHM_M: f64 = 0.50;
+/// Oxide under TopMetal2 over field, section 2.16, in nanometres: TSTI, TILD0,
+/// TMET1, TILD1, TMET2, TILD2, TMET3, TILD3, TMET4, TILD4, TMET5, TILDTM1,
+/// TTM1 and TILTM2. The metal layers count because the spiral keeps every
+/// lower metal out, so their levels are filled with oxide.
+pub const TOPMETAL2_STACK_NM: [f64; 14] = [400.0, 640.0, 420.0, 540.0, 490.0, 540.0, 490.0, 540.0, 490.0, 540.0, 490.0, 850.0, 2000.0, 2800.0];
+/// Relative permittivity of the oxide stack, as the process specification's
+/// oxide thickness extraction takes it (section 4, A.x).
+pub const OXIDE_PERMITTIVITY: f64 = 3.9;

@@ -1,18 +1,20 @@
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use piploom::describe::{self, CapDescription, Description};
-use piploom::simulate::{agree, Bench, Drive, SimulateError};
-use piploom::{netlist, report};
+use piploom::kinds::cap_array::{report, CapArray};
+use piploom::kinds::{self, Description};
+
+mod support;
+use support::simulate::{agree, Bench, Drive, SimulateError};
 
 const CELL: &str = "cap_c1c2";
 const TOLERANCE: f64 = 0.05;
 
-fn load() -> (Description, CapDescription) {
+fn load() -> (Description, CapArray) {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{CELL}.toml"));
-    let description = describe::load(&path).unwrap_or_else(|e| panic!("{e}"));
+    let description = kinds::load(&path).unwrap_or_else(|e| panic!("{e}"));
     match &description {
-        Description::Cap(cap) => (description.clone(), cap.clone()),
+        Description::CapArray(cap) => (description.clone(), cap.clone()),
         other => panic!("{CELL} is not a cap array: {other:?}"),
     }
 }
@@ -33,8 +35,8 @@ fn folder(test: &str) -> PathBuf {
 #[test]
 fn reported_capacitances_agree_with_ngspice() {
     let (description, cap) = load();
-    let text = netlist::netlist(&description);
-    let ports = netlist::ports(&description);
+    let text = description.netlist();
+    let ports = description.ports();
     let reported = report::capacitances(&cap);
     let (kit, folder) = (kit(), folder("agree"));
     let bench = Bench { program: "ngspice", kit: &kit, folder: &folder };
@@ -61,8 +63,8 @@ fn reported_capacitances_agree_with_ngspice() {
 #[test]
 fn c1_is_twice_c2_in_simulation() {
     let (description, _) = load();
-    let text = netlist::netlist(&description);
-    let ports = netlist::ports(&description);
+    let text = description.netlist();
+    let ports = description.ports();
     let (kit, folder) = (kit(), folder("ratio"));
     let bench = Bench { program: "ngspice", kit: &kit, folder: &folder };
     let c1 = bench.floating_pf(&text, CELL, &ports, Drive { p: "C1P", n: "C1N" }).unwrap_or_else(|e| panic!("{e}"));
@@ -77,7 +79,7 @@ fn missing_simulator_fails() {
     let (kit, folder) = (kit(), folder("no_simulator"));
     let absent = folder.join("absent_simulator");
     let bench = Bench { program: absent.to_str().unwrap(), kit: &kit, folder: &folder };
-    let result = bench.floating_pf(&netlist::netlist(&description), CELL, &netlist::ports(&description), Drive { p: "C1P", n: "C1N" });
+    let result = bench.floating_pf(&description.netlist(), CELL, &description.ports(), Drive { p: "C1P", n: "C1N" });
     assert!(matches!(result, Err(SimulateError::NoSimulator { .. })), "{result:?}");
 }
 
@@ -86,7 +88,7 @@ fn failing_simulation_fails() {
     let (description, _) = load();
     let (kit, folder) = (kit(), folder("failing"));
     let bench = Bench { program: "ngspice", kit: &kit, folder: &folder };
-    let garbled = netlist::netlist(&description).replace(".subckt cap_c1c2", ".subckt absent_cell");
-    let result = bench.floating_pf(&garbled, CELL, &netlist::ports(&description), Drive { p: "C1P", n: "C1N" });
+    let garbled = description.netlist().replace(".subckt cap_c1c2", ".subckt absent_cell");
+    let result = bench.floating_pf(&garbled, CELL, &description.ports(), Drive { p: "C1P", n: "C1N" });
     assert!(matches!(result, Err(SimulateError::Failed { .. })), "{result:?}");
 }

@@ -1,36 +1,37 @@
 use std::path::Path;
 
-use piploom::describe::{self, CapDescription, Description};
 use piploom::geometry::Rect;
+use piploom::kinds::cap_array::{report, CapArray};
+use piploom::kinds::{self, common, Description};
 use piploom::tech::Layer;
-use piploom::{netlist, report, tiler};
+use piploom::tiler::Cell;
 
 fn load(name: &str) -> Description {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"));
-    describe::load(&path).unwrap_or_else(|e| panic!("{e}"))
+    kinds::load(&path).unwrap_or_else(|e| panic!("{e}"))
 }
 
 // GATE AREA AGAINST HAND CALCULATION
 #[test]
 fn gate_area_of_the_input_pair_is_sixteen_by_one_a_side() {
     // Two sides of 8 fingers, each 2 um wide and 1 um long: 2 x 8 x 2 x 1 = 32 um2.
-    let cell = tiler::tile(&load("pair_common_centroid"));
-    let figures = report::figures(&cell, "B");
-    assert!((figures.gate_area_um2 - 32.0).abs() < 1e-6, "gate area {}", figures.gate_area_um2);
+    let cell = load("pair_common_centroid").layout();
+    let area = common::gate_area_um2(&cell);
+    assert!((area - 32.0).abs() < 1e-6, "gate area {area}");
 }
 
 #[test]
 fn gate_area_leaves_the_dummies_out() {
     // Four fingers of 2 um by 0.5 um; the two dummies would add 2 um2.
-    let cell = tiler::tile(&load("nmos_unit"));
-    let figures = report::figures(&cell, "B");
-    assert!((figures.gate_area_um2 - 4.0).abs() < 1e-6, "gate area {}", figures.gate_area_um2);
+    let cell = load("nmos_unit").layout();
+    let area = common::gate_area_um2(&cell);
+    assert!((area - 4.0).abs() < 1e-6, "gate area {area}");
 }
 
 // SPLIT SOURCES (PLAN REVIEW R6)
 #[test]
 fn split_sources_keep_two_source_nets() {
-    let text = netlist::netlist(&load("pair_common_centroid"));
+    let text = load("pair_common_centroid").netlist();
     let devices: Vec<Vec<&str>> = text.lines().filter(|l| l.starts_with('X')).map(|l| l.split_whitespace().collect()).collect();
     let side_a = devices.iter().find(|d| d[0] == "XMA").expect("side A");
     let side_b = devices.iter().find(|d| d[0] == "XMB").expect("side B");
@@ -46,7 +47,7 @@ fn split_sources_keep_two_source_nets() {
 
 #[test]
 fn common_sources_share_one_net() {
-    let text = netlist::netlist(&load("pair_interdigitated"));
+    let text = load("pair_interdigitated").netlist();
     assert!(text.contains("XMA DA GA S B"));
     assert!(text.contains("XMB DB GB S B"));
     assert!(!text.contains("SA"));
@@ -55,15 +56,15 @@ fn common_sources_share_one_net() {
 #[test]
 fn no_subcircuit_of_ours_carries_m() {
     for name in ["nmos_unit", "pmos_unit", "pair_interdigitated", "pair_common_centroid", "cap_c1c2"] {
-        let text = netlist::netlist(&load(name));
+        let text = load(name).netlist();
         assert!(!text.contains(" m="), "{name} uses m=");
     }
 }
 
 // COMMON CENTROID
-fn gate_centroid(cell: &piploom::geometry::Cell, net: &str) -> (f64, f64) {
+fn gate_centroid(cell: &Cell, net: &str) -> (f64, f64) {
     let gates: Vec<_> = cell
-        .shapes_on(piploom::tech::Layer::GatPoly)
+        .shapes_on(Layer::GatPoly)
         .filter(|s| s.net.as_deref() == Some(net) && s.rect.height() > s.rect.width())
         .collect();
     assert!(!gates.is_empty(), "no gate of {net}");
@@ -75,7 +76,7 @@ fn gate_centroid(cell: &piploom::geometry::Cell, net: &str) -> (f64, f64) {
 
 #[test]
 fn common_centroid_pair_shares_one_centroid() {
-    let cell = tiler::tile(&load("pair_common_centroid"));
+    let cell = load("pair_common_centroid").layout();
     let (a, b) = (gate_centroid(&cell, "GA"), gate_centroid(&cell, "GB"));
     assert!((a.0 - b.0).abs() < 0.01 && (a.1 - b.1).abs() < 0.01, "A at {a:?}, B at {b:?}");
 }
@@ -83,7 +84,7 @@ fn common_centroid_pair_shares_one_centroid() {
 #[test]
 fn interdigitated_pair_is_one_unit_apart() {
     // ABAB: the B units sit one unit pitch right of the A units.
-    let cell = tiler::tile(&load("pair_interdigitated"));
+    let cell = load("pair_interdigitated").layout();
     let (a, b) = (gate_centroid(&cell, "GA"), gate_centroid(&cell, "GB"));
     assert!(b.0 > a.0 + 0.5, "A at {a:?}, B at {b:?}");
 }
@@ -94,10 +95,10 @@ fn mirror_output_is_ratio_times_input() {
     for name in ["mirror_nmos", "mirror_pmos"] {
         let description = load(name);
         let ratio = match &description {
-            Description::Mirror(d) => d.ratio as f64,
+            Description::CascodeMirror(d) => d.ratio as f64,
             _ => panic!("{name} is not a mirror"),
         };
-        let text = netlist::netlist(&description);
+        let text = description.netlist();
         let width = |device: &str| -> f64 {
             let line = text.lines().find(|l| l.starts_with(device)).expect("device line");
             let w = line.split_whitespace().find(|t| t.starts_with("w=")).expect("w=");
@@ -110,10 +111,10 @@ fn mirror_output_is_ratio_times_input() {
 
 #[test]
 fn mirror_input_sits_at_the_centre_of_its_row() {
-    let cell = tiler::tile(&load("mirror_nmos"));
+    let cell = load("mirror_nmos").layout();
     let centre = |net: &str| {
         let strips: Vec<f64> = cell
-            .shapes_on(piploom::tech::Layer::Metal1)
+            .shapes_on(Layer::Metal1)
             .filter(|s| s.net.as_deref() == Some(net) && s.rect.height() > s.rect.width())
             .map(|s| (s.rect.left.um() + s.rect.right.um()) / 2.0)
             .collect();
@@ -125,16 +126,16 @@ fn mirror_input_sits_at_the_centre_of_its_row() {
 }
 
 // CAP ARRAY
-fn cap(description: &Description) -> &CapDescription {
+fn cap(description: &Description) -> &CapArray {
     match description {
-        Description::Cap(cap) => cap,
+        Description::CapArray(cap) => cap,
         other => panic!("not a cap array: {other:?}"),
     }
 }
 
 fn case(name: &str) -> Description {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/describe").join(format!("{name}.toml"));
-    describe::load(&path).unwrap_or_else(|e| panic!("{e}"))
+    kinds::load(&path).unwrap_or_else(|e| panic!("{e}"))
 }
 
 #[test]
@@ -157,7 +158,7 @@ fn centroid(rects: &[Rect]) -> (f64, f64) {
 #[test]
 fn every_group_is_centred_in_the_drawn_array() {
     for description in [load("cap_c1c2"), case("cap_rows_even")] {
-        let cell = tiler::tile(&description);
+        let cell = description.layout();
         let units: Vec<(Rect, String)> = cell.shapes_on(Layer::Mim).map(|s| (s.rect, s.net.clone().expect("a unit's net"))).collect();
         let all: Vec<Rect> = units.iter().map(|u| u.0).collect();
         let centre = centroid(&all);
@@ -173,8 +174,8 @@ fn every_group_is_centred_in_the_drawn_array() {
 #[test]
 fn drawn_units_match_the_netlist() {
     let description = load("cap_c1c2");
-    let cell = tiler::tile(&description);
-    let text = netlist::netlist(&description);
+    let cell = description.layout();
+    let text = description.netlist();
     for (top, bottom) in [("C1P", "C1N"), ("C1N", "C1P"), ("C2P", "C2N"), ("C2N", "C2P"), ("B", "B")] {
         let drawn = cell.shapes_on(Layer::Mim).filter(|s| s.net.as_deref() == Some(top)).count();
         let listed = text.lines().filter(|l| l.split_whitespace().skip(1).take(2).eq([top, bottom])).count();
@@ -186,9 +187,25 @@ fn drawn_units_match_the_netlist() {
 }
 
 #[test]
+fn every_dummy_plate_is_tied_to_the_shield() {
+    // A dummy plate without a Via4 floats, and LVS, which drops shorted
+    // dummies, cannot tell.
+    for description in [load("cap_c1c2"), case("cap_unit_at_mim_a_and_f"), case("cap_total_at_mim_gr"), case("cap_rows_even")] {
+        let cell = description.layout();
+        let vias: Vec<Rect> = cell.shapes_on(Layer::Via4).map(|s| s.rect).collect();
+        let plates: Vec<Rect> = cell.shapes_on(Layer::Metal5).filter(|s| s.net.as_deref() == Some("B")).map(|s| s.rect).collect();
+        assert!(!plates.is_empty(), "{} has no dummy plates", description.name());
+        for plate in plates {
+            let tied = vias.iter().any(|v| v.left >= plate.left && v.right <= plate.right && v.bottom >= plate.bottom && v.top <= plate.top);
+            assert!(tied, "{}: the dummy plate at {plate:?} has no Via4 on the shield", description.name());
+        }
+    }
+}
+
+#[test]
 fn only_its_own_top_plate_lies_over_a_working_unit() {
     for description in [load("cap_c1c2"), case("cap_unit_at_mim_a_and_f")] {
-        let cell = tiler::tile(&description);
+        let cell = description.layout();
         let above: Vec<_> = cell.shapes.iter().filter(|s| matches!(s.layer, Layer::TopMetal1 | Layer::TopVia1)).collect();
         for unit in cell.shapes_on(Layer::Mim).filter(|s| s.net.as_deref() != Some("B")) {
             for shape in &above {
@@ -204,7 +221,7 @@ fn only_its_own_top_plate_lies_over_a_working_unit() {
 fn cap_arrays_at_the_limits_tile() {
     for name in ["cap_unit_at_mim_a_and_f", "cap_total_at_mim_gr", "cap_rows_even"] {
         let description = case(name);
-        let cell = tiler::tile(&description);
+        let cell = description.layout();
         let units = cell.shapes_on(Layer::Mim).count() as u32;
         let d = cap(&description);
         assert_eq!(units, 3 * d.c2_units + d.dummy_units(), "{name}");
@@ -215,7 +232,7 @@ fn cap_arrays_at_the_limits_tile() {
 fn p_and_n_carry_the_same_metal() {
     // Equal area and edge on every layer is what lets both ends of a floating
     // capacitor carry the same parasitic to B.
-    let cell = tiler::tile(&load("cap_c1c2"));
+    let cell = load("cap_c1c2").layout();
     for (p, n) in [("C1P", "C1N"), ("C2P", "C2N")] {
         for layer in [Layer::Metal5, Layer::TopVia1, Layer::TopMetal1, Layer::Mim, Layer::Vmim] {
             let sums = |net: &str| {

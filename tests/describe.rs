@@ -1,11 +1,13 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use piploom::describe::{self, CapDescription, Description, Pattern};
 use piploom::geometry::Nm;
+use piploom::kinds::cap_array::CapArray;
+use piploom::kinds::diff_pair::Pattern;
+use piploom::kinds::{self, Description};
 
-mod common;
-use common::{case, refusal};
+mod support;
+use support::{case, refusal};
 
 // CASES
 const REFUSED: &[&str] = &[
@@ -32,17 +34,23 @@ const REFUSED: &[&str] = &[
     "cap_in_nwell",
     "cap_unknown_key",
     "cap_missing_columns",
+    "unknown_kind",
+    "missing_kind",
+    "fingers_as_text",
+    "pair_one_finger",
+    "mirror_ratio_zero",
+    "res_series_zero",
 ];
 
 fn load(name: &str) -> Description {
     let path = case(name);
-    describe::load(&path).unwrap_or_else(|e| panic!("{} was refused: {e}", path.display()))
+    kinds::load(&path).unwrap_or_else(|e| panic!("{} was refused: {e}", path.display()))
 }
 
 // KEYS
 #[test]
 fn unknown_key_is_refused() {
-    refusal("unknown_key", &["finger_count", "kind mos", "unknown keys are refused"]);
+    refusal("unknown_key", &["finger_count", "= 4 is refused", "unknown field", "in kind mos"]);
 }
 
 #[test]
@@ -85,7 +93,7 @@ fn common_centroid_with_six_fingers_is_refused() {
 #[test]
 fn common_centroid_with_four_fingers_loads() {
     match load("common_centroid_four_fingers") {
-        Description::Pair(pair) => {
+        Description::DiffPair(pair) => {
             assert_eq!(pair.pattern, Pattern::CommonCentroid);
             assert_eq!(pair.fingers, 4);
         }
@@ -94,9 +102,9 @@ fn common_centroid_with_four_fingers_loads() {
 }
 
 // CAP ARRAYS
-fn load_cap(name: &str) -> CapDescription {
+fn load_cap(name: &str) -> CapArray {
     match load(name) {
-        Description::Cap(cap) => cap,
+        Description::CapArray(cap) => cap,
         other => panic!("loaded as {other:?}"),
     }
 }
@@ -175,7 +183,7 @@ fn cap_in_an_nwell_ring_is_refused() {
 
 #[test]
 fn cap_unknown_key_is_refused() {
-    refusal("cap_unknown_key", &["c1_units", "kind cap_array", "unknown keys are refused"]);
+    refusal("cap_unknown_key", &["c1_units", "unknown field", "in kind cap_array"]);
 }
 
 #[test]
@@ -186,7 +194,7 @@ fn cap_missing_key_is_refused() {
 // KIT AND DEVICE
 #[test]
 fn device_outside_the_kit_is_refused() {
-    refusal("device_nokit", &["device = \"nokit_nmos\"", "sg13_lv_nmos and sg13_lv_pmos"]);
+    refusal("device_nokit", &["device = \"nokit_nmos\"", "expected `sg13_lv_nmos` or `sg13_lv_pmos`"]);
 }
 
 #[test]
@@ -228,9 +236,63 @@ fn library_cells_load() {
     assert!(!paths.is_empty(), "{} holds no descriptions", cells.display());
 
     for path in &paths {
-        let description = describe::load(path).unwrap_or_else(|e| panic!("{e}"));
+        let description = kinds::load(path).unwrap_or_else(|e| panic!("{e}"));
         assert_eq!(Some(description.name()), path.file_stem().and_then(|stem| stem.to_str()));
     }
+}
+
+// ERROR KINDS
+#[test]
+fn directory_given_as_a_description_is_refused() {
+    let folder = support::root().join("tests/cases/describe");
+    let message = kinds::load(&folder).unwrap_err().to_string();
+    assert_eq!(message, format!("{}: cannot be read (is a directory)", folder.display()));
+}
+
+#[test]
+fn unknown_kind_is_refused_with_the_list_of_kinds() {
+    refusal("unknown_kind", &["kind = \"bandgap\"", "is not a kind of piploom", "mos, diff_pair, cascode_mirror, res_array, cap_array"]);
+}
+
+#[test]
+fn missing_kind_is_refused_with_the_list_of_kinds() {
+    refusal("missing_kind", &["kind is missing", "mos, diff_pair, cascode_mirror, res_array, cap_array"]);
+}
+
+#[test]
+fn key_of_the_wrong_type_is_refused() {
+    refusal("fingers_as_text", &["fingers = \"four\"", "invalid type: string", "expected u32", "in kind mos"]);
+}
+
+#[test]
+fn missing_file_names_the_file_in_plain_words() {
+    let message = refusal("absent", &["cannot be read (no such file or directory)"]);
+    assert!(!message.contains("os error") && !message.contains("Os {"), "{message}");
+}
+
+// CHECKS THE WALKS RELY ON
+// The walks take a row of units, a string of units and a ring of dummies as
+// given, so the checks that guarantee them are held here, just past and just
+// inside each limit.
+#[test]
+fn pair_of_one_finger_a_side_is_refused() {
+    refusal("pair_one_finger", &["fingers = 1", "minimum 2"]);
+    let pair = load("pair_two_fingers");
+    assert!(pair.layout().shapes.len() > 0 && pair.netlist().contains("XMB DB GB SB B"));
+}
+
+#[test]
+fn mirror_of_ratio_zero_is_refused() {
+    refusal("mirror_ratio_zero", &["ratio = 0", "minimum 1"]);
+    let mirror = load("mirror_ratio_one");
+    assert!(mirror.layout().shapes.len() > 0 && mirror.netlist().contains("XM2 X2 IN S B"));
+}
+
+#[test]
+fn string_of_no_units_is_refused() {
+    refusal("res_series_zero", &["series = 0", "minimum 1"]);
+    let string = load("res_series_two");
+    assert!(string.layout().shapes.len() > 0 && string.netlist().contains("XR1_0 T0 T1 B rppd"));
 }
 
 // BINARY

@@ -1,4 +1,5 @@
-use piploom::inductor::lumped::{Lumped, LumpedError};
+use piploom::inductor::lumped::Lumped;
+use piploom::Error;
 
 const LENGTH: f64 = 900e-6;
 const WIDTH: f64 = 5e-6;
@@ -120,7 +121,8 @@ fn zero_negative_and_garbled_inputs_are_refused() {
             inputs[index] = bad;
             let result = Lumped::new(inputs[0], inputs[1], inputs[2], inputs[3], inputs[4]);
             match result {
-                Err(LumpedError { input, .. }) => assert_eq!(input, *name),
+                Err(Error::Lumped { input, .. }) => assert_eq!(input, *name),
+                Err(other) => panic!("{name} = {bad} was refused as {other}"),
                 Ok(network) => panic!("{name} = {bad} was taken: {network:?}"),
             }
         }

@@ -3,7 +3,9 @@ use std::process::Command;
 
 use piploom::inductor::lumped::Lumped;
 use piploom::inductor::{greenhouse, Spiral};
-use piploom::simulate::{agree, value, SimulateError};
+
+mod support;
+use support::simulate::{agree, value, SimulateError};
 
 const FREQUENCY_HZ: f64 = 10e6;
 const TOLERANCE: f64 = 0.02;

@@ -2,13 +2,13 @@ use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use piploom::describe::{self, Description, ResArrayDescription};
 use piploom::geometry::Nm;
-use piploom::netlist;
-use piploom::report::res_array::{figures, trim_range, unit_ohm, ResFigures, Tap, TRIM_TOLERANCE};
+use piploom::kinds::res_array::report::{figures, trim_range, unit_ohm, ResFigures, Tap, TRIM_TOLERANCE};
+use piploom::kinds::res_array::ResArray;
+use piploom::kinds::{self, Description};
 
-mod common;
-use common::{case, refusal};
+mod support;
+use support::{case, refusal};
 
 // CASES
 const REFUSED: &[&str] = &[
@@ -24,26 +24,26 @@ const REFUSED: &[&str] = &[
     "res_tap_outside",
 ];
 
-fn res_array(path: &Path) -> ResArrayDescription {
-    match describe::load(path) {
+fn res_array(path: &Path) -> ResArray {
+    match kinds::load(path) {
         Ok(Description::ResArray(d)) => d,
         Ok(other) => panic!("{} loaded as {other:?}", path.display()),
         Err(e) => panic!("{e}"),
     }
 }
 
-fn load_case(name: &str) -> ResArrayDescription {
+fn load_case(name: &str) -> ResArray {
     res_array(&case(name))
 }
 
-fn res_trim() -> ResArrayDescription {
+fn res_trim() -> ResArray {
     res_array(&Path::new(env!("CARGO_MANIFEST_DIR")).join("cells/res_trim.toml"))
 }
 
 // KEYS
 #[test]
 fn res_unknown_key_is_refused() {
-    refusal("res_unknown_key", &["tap_count", "kind res_array", "unknown keys are refused"]);
+    refusal("res_unknown_key", &["tap_count", "unknown field", "in kind res_array"]);
 }
 
 #[test]
@@ -58,7 +58,7 @@ fn rppd_in_an_nwell_ring_is_refused() {
 
 #[test]
 fn tap_ratio_as_text_is_refused() {
-    refusal("res_tap_low_text", &["tap_low = \"0.80\"", "a ratio to the nominal value"]);
+    refusal("res_tap_low_text", &["tap_low = \"0.80\"", "invalid type: string", "expected f64", "in kind res_array"]);
 }
 
 #[test]
@@ -142,7 +142,7 @@ fn devices(text: &str) -> Vec<Vec<String>> {
 #[test]
 fn every_unit_has_one_rppd_line() {
     let d = res_trim();
-    let text = netlist::netlist(&Description::ResArray(d.clone()));
+    let text = Description::ResArray(d.clone()).netlist();
     assert!(text.starts_with(".subckt res_trim A T0 T1 T2 T3 T4 T5 T6 T7 B\n"), "{text}");
     let lines = devices(&text);
     assert_eq!(lines.len(), 67 + 2);
@@ -154,7 +154,7 @@ fn every_unit_has_one_rppd_line() {
 
 #[test]
 fn dummies_have_both_heads_on_the_ring() {
-    let lines = devices(&netlist::netlist(&Description::ResArray(res_trim())));
+    let lines = devices(&Description::ResArray(res_trim()).netlist());
     let dummies: Vec<&Vec<String>> = lines.iter().filter(|l| l[0].starts_with("XDUMMY")).collect();
     assert_eq!(dummies.len(), 2);
     for dummy in dummies {
@@ -182,7 +182,7 @@ fn units_from_a(text: &str) -> HashMap<String, u32> {
 #[test]
 fn each_tap_sits_after_its_units() {
     let d = res_trim();
-    let distance = units_from_a(&netlist::netlist(&Description::ResArray(d.clone())));
+    let distance = units_from_a(&Description::ResArray(d.clone()).netlist());
     let expected = [43, 46, 49, 52, 55, 59, 63, 67];
     assert_eq!(d.tap_units(), expected);
     for (k, units) in expected.iter().enumerate() {
@@ -193,11 +193,11 @@ fn each_tap_sits_after_its_units() {
 #[test]
 fn parallel_units_share_both_nodes() {
     let text = std::fs::read_to_string(case("res_series_19")).unwrap().replace("parallel = 1", "parallel = 2");
-    let d = match describe::parse(&text) {
+    let d = match kinds::parse(&text) {
         Ok(Description::ResArray(d)) => d,
         other => panic!("{other:?}"),
     };
-    let text = netlist::netlist(&Description::ResArray(d));
+    let text = Description::ResArray(d).netlist();
     let lines = devices(&text);
     assert_eq!(lines.len(), 2 * 19 + 2);
     let first: Vec<&Vec<String>> = lines.iter().filter(|l| l[1] == "A").collect();
@@ -217,11 +217,11 @@ fn unit_of_2_by_10_um_reads_1331_ohm() {
 #[test]
 fn parallel_units_halve_every_tap() {
     let text = std::fs::read_to_string(case("res_series_19")).unwrap();
-    let single = match describe::parse(&text) {
+    let single = match kinds::parse(&text) {
         Ok(Description::ResArray(d)) => figures(&d),
         other => panic!("{other:?}"),
     };
-    let double = match describe::parse(&text.replace("parallel = 1", "parallel = 2")) {
+    let double = match kinds::parse(&text.replace("parallel = 1", "parallel = 2")) {
         Ok(Description::ResArray(d)) => figures(&d),
         other => panic!("{other:?}"),
     };

@@ -49,7 +49,7 @@ fn kit() -> PathBuf {
     folder
 }
 
-/// One copy of the cell a tap: A and B on ground, a current into the tap.
+/// The deck with a copy of the cell for each tap: A and B on ground, a current into the tap.
 fn deck() -> String {
     let mut deck = format!("* {CELL} at tt, one copy a measured tap\n.lib cornerRES.lib res_typ\n.include {CELL}.spice\n.temp 27\n");
     for tap in TAPS {

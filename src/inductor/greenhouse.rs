@@ -1,20 +1,6 @@
 use std::f64::consts::PI;
 
-use super::{Segment, Spiral, MU0};
-
-/// The three sums of eq. 1 in henries, the negative one as a magnitude.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Sums {
-    pub self_sum: f64,
-    pub positive: f64,
-    pub negative: f64,
-}
-
-impl Sums {
-    pub fn total(&self) -> f64 {
-        self.self_sum + self.positive - self.negative
-    }
-}
+use super::{Segment, Spiral, Terms, MU0};
 
 pub fn inductance(spiral: &Spiral) -> f64 {
     sums(spiral).total()
@@ -22,11 +8,11 @@ pub fn inductance(spiral: &Spiral) -> f64 {
 
 /// Every segment's self-inductance and the mutual of every ordered pair of
 /// parallel segments, so each pair counts twice as in eq. 1.
-pub fn sums(spiral: &Spiral) -> Sums {
+pub fn sums(spiral: &Spiral) -> Terms {
     let segments = spiral.segments();
-    let mut sums = Sums { self_sum: 0.0, positive: 0.0, negative: 0.0 };
+    let mut sums = Terms { self_term: 0.0, positive: 0.0, negative: 0.0 };
     for (index, segment) in segments.iter().enumerate() {
-        sums.self_sum += self_inductance(segment.length, spiral.w, spiral.t);
+        sums.self_term += self_inductance(segment.length, spiral.w, spiral.t);
         for other in &segments[index + 1..] {
             let mutual = pair_mutual(segment, other, spiral.w);
             if mutual > 0.0 {
@@ -193,7 +179,7 @@ mod tests {
 
         let spiral = Spiral::new(5.0, 10.0, 100.0, 1.0, 3.0).unwrap();
         let found = sums(&spiral);
-        assert!(close(found.self_sum * 1e9, self_nh, 1e-9));
+        assert!(close(found.self_term * 1e9, self_nh, 1e-9));
         assert_eq!(found.positive, 0.0);
         assert!(close(inductance(&spiral) * 1e9, expected_nh, 1e-9), "{} against {expected_nh}", inductance(&spiral) * 1e9);
     }

@@ -1,37 +1,22 @@
 use std::f64::consts::PI;
-use std::fmt;
+
+use super::MU0;
+use crate::tech::{OXIDE_PERMITTIVITY, SUBSTRATE_RESISTIVITY_OHM_M, TOPMETAL2_SHEET_OHM, TOPMETAL2_STACK_NM};
+use crate::Error;
 
 // CONSTANTS
-pub const MU0: f64 = 1.256_637_062_12e-6;
 pub const EPSILON0: f64 = 8.854_187_812_8e-12;
-
-/// Relative permittivity of the oxide stack, as the process specification's
-/// oxide thickness extraction takes it ("SG13G2 Open Source Process
-/// Specification", section 4, A.x).
-pub const OXIDE_PERMITTIVITY: f64 = 3.9;
 
 /// Relative permittivity of silicon. The process specification gives none, so
 /// we use the material constant.
 pub const SILICON_PERMITTIVITY: f64 = 11.9;
 
-/// TopMetal2 sheet resistance RSTM2, target, section 2.13.
-pub const TOPMETAL2_SHEET_OHM: f64 = 11e-3;
-
-/// TopMetal2 thickness TTM2, section 2.16.
-pub const TOPMETAL2_THICKNESS_M: f64 = 3.0e-6;
-
-/// Substrate resistivity RSBLK, target 50 ohm cm, section 2.13.
-pub const SUBSTRATE_RESISTIVITY_OHM_M: f64 = 0.50;
-
-/// Oxide under TopMetal2 over field, section 2.16, in nanometres: TSTI, TILD0,
-/// TMET1, TILD1, TMET2, TILD2, TMET3, TILD3, TMET4, TILD4, TMET5, TILDTM1,
-/// TTM1 and TILTM2. The metal layers count because the spiral keeps every
-/// lower metal out, so their levels are filled with oxide.
-const STACK_NM: [f64; 14] = [400.0, 640.0, 420.0, 540.0, 490.0, 540.0, 490.0, 540.0, 490.0, 540.0, 490.0, 850.0, 2000.0, 2800.0];
+/// TopMetal2 thickness in metres.
+pub const TOPMETAL2_THICKNESS_M: f64 = crate::tech::TOPMETAL2_THICKNESS_UM * 1e-6;
 
 /// Height of the TopMetal2 bottom face over the silicon surface.
 pub fn oxide_height() -> f64 {
-    STACK_NM.iter().sum::<f64>() * 1e-9
+    TOPMETAL2_STACK_NM.iter().sum::<f64>() * 1e-9
 }
 
 /// TopMetal2 to substrate capacitance per area of drawn metal, in F/m2.
@@ -54,21 +39,6 @@ pub fn skin_depth(frequency: f64) -> f64 {
     (resistivity / (PI * frequency * MU0)).sqrt()
 }
 
-// ERRORS
-#[derive(Debug, Clone, PartialEq)]
-pub struct LumpedError {
-    pub input: &'static str,
-    pub value: f64,
-}
-
-impl fmt::Display for LumpedError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "{} = {} is refused: the lumped network needs a positive finite number", self.input, self.value)
-    }
-}
-
-impl std::error::Error for LumpedError {}
-
 // NETWORK
 /// The spiral's network of "Comparison of Models for Integrated Inductors in
 /// CMOS Technology", Fig. 1, without the turn to underpass capacitance Cs.
@@ -86,10 +56,10 @@ impl Lumped {
     /// Builds the network of one spiral from its inductance, its conductor's
     /// total length and width, its outer dimension and the frequency at which
     /// Rs is taken. Lengths are in metres.
-    pub fn new(inductance: f64, length: f64, width: f64, outer: f64, frequency: f64) -> Result<Lumped, LumpedError> {
+    pub fn new(inductance: f64, length: f64, width: f64, outer: f64, frequency: f64) -> Result<Lumped, Error> {
         for (input, value) in [("inductance", inductance), ("length", length), ("width", width), ("outer", outer), ("frequency", frequency)] {
             if !(value.is_finite() && value > 0.0) {
-                return Err(LumpedError { input, value });
+                return Err(Error::Lumped { input, value });
             }
         }
 

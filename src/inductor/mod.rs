@@ -1,5 +1,5 @@
-use std::f64::consts::PI;
-use std::fmt;
+use crate::tech;
+use crate::Error;
 
 pub mod asgaran;
 pub mod greenhouse;
@@ -8,27 +8,10 @@ pub mod lumped;
 pub mod mohan;
 pub mod study;
 
-pub const MU0: f64 = 4.0e-7 * PI;
-
-/// TTM2, "SG13G2 Open Source Process Specification", section 2.16.
-pub const TOP_METAL2_THICKNESS_UM: f64 = 3.0;
+/// Vacuum permeability, CODATA 2018, in H/m.
+pub const MU0: f64 = 1.256_637_062_12e-6;
 
 const MICRON: f64 = 1.0e-6;
-
-#[derive(Debug, Clone, PartialEq)]
-pub struct GeometryError {
-    pub key: &'static str,
-    pub value: f64,
-    pub rule: String,
-}
-
-impl fmt::Display for GeometryError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "{} = {} is {}", self.key, self.value, self.rule)
-    }
-}
-
-impl std::error::Error for GeometryError {}
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
@@ -68,8 +51,9 @@ impl Segment {
     }
 }
 
-/// The self, positive mutual and negative mutual terms of a closed form in
-/// henries, the negative one as a magnitude.
+/// The self, positive mutual and negative mutual terms of an inductance in
+/// henries, the negative one as a magnitude: the three sums of Greenhouse's
+/// eq. 1, or the terms of a closed form.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Terms {
     pub self_term: f64,
@@ -95,22 +79,22 @@ pub struct Spiral {
 
 impl Spiral {
     /// A spiral from lengths in um, refused when it cannot be drawn.
-    pub fn new(s_um: f64, w_um: f64, dout_um: f64, n: f64, t_um: f64) -> Result<Spiral, GeometryError> {
+    pub fn new(s_um: f64, w_um: f64, dout_um: f64, n: f64, t_um: f64) -> Result<Spiral, Error> {
         // INPUTS
         for (key, value) in [("s", s_um), ("w", w_um), ("dout", dout_um), ("t", t_um)] {
             if !value.is_finite() || value <= 0.0 {
-                return Err(GeometryError { key, value, rule: "not a positive length in um".into() });
+                return Err(Error::Geometry { key, value, rule: "not a positive length in um".into() });
             }
         }
         if !n.is_finite() || n < 1.0 {
-            return Err(GeometryError { key: "n", value: n, rule: "under one turn (n must be at least 1)".into() });
+            return Err(Error::Geometry { key: "n", value: n, rule: "under one turn (n must be at least 1)".into() });
         }
 
         // INNER DIAMETER
         let spiral = Spiral { s: s_um * MICRON, w: w_um * MICRON, dout: dout_um * MICRON, n, t: t_um * MICRON };
         let din_um = spiral.din() / MICRON;
         if din_um <= 0.0 {
-            return Err(GeometryError {
+            return Err(Error::Geometry {
                 key: "din",
                 value: (din_um * 1000.0).round() / 1000.0,
                 rule: format!(
@@ -122,8 +106,8 @@ impl Spiral {
     }
 
     /// A spiral drawn on TopMetal2.
-    pub fn top_metal2(s_um: f64, w_um: f64, dout_um: f64, n: f64) -> Result<Spiral, GeometryError> {
-        Spiral::new(s_um, w_um, dout_um, n, TOP_METAL2_THICKNESS_UM)
+    pub fn top_metal2(s_um: f64, w_um: f64, dout_um: f64, n: f64) -> Result<Spiral, Error> {
+        Spiral::new(s_um, w_um, dout_um, n, tech::TOPMETAL2_THICKNESS_UM)
     }
 
     pub fn pitch(&self) -> f64 {
@@ -234,14 +218,14 @@ mod tests {
     fn din_at_zero_is_refused() {
         // dout = 2 n w + 2 (n - 1) s = 60 + 20 = 80 um
         let error = Spiral::new(5.0, 10.0, 80.0, 3.0, 3.0).unwrap_err();
-        assert_eq!(error.key, "din");
+        assert!(matches!(error, Error::Geometry { key: "din", .. }), "{error}");
         assert!(error.to_string().contains("din = 0 is at or below zero"), "{error}");
     }
 
     #[test]
     fn din_below_zero_is_refused() {
         let error = Spiral::new(5.0, 10.0, 79.0, 3.0, 3.0).unwrap_err();
-        assert_eq!(error.key, "din");
+        assert!(matches!(error, Error::Geometry { key: "din", .. }), "{error}");
         assert!(error.to_string().contains("din = -1 is"), "{error}");
     }
 
@@ -259,9 +243,9 @@ mod tests {
 
     #[test]
     fn lengths_that_are_not_positive_are_refused() {
-        assert_eq!(Spiral::new(0.0, 10.0, 200.0, 2.0, 3.0).unwrap_err().key, "s");
-        assert_eq!(Spiral::new(5.0, -1.0, 200.0, 2.0, 3.0).unwrap_err().key, "w");
-        assert_eq!(Spiral::new(5.0, 10.0, f64::NAN, 2.0, 3.0).unwrap_err().key, "dout");
-        assert_eq!(Spiral::new(5.0, 10.0, 200.0, 2.0, 0.0).unwrap_err().key, "t");
+        assert!(matches!(Spiral::new(0.0, 10.0, 200.0, 2.0, 3.0), Err(Error::Geometry { key: "s", .. })));
+        assert!(matches!(Spiral::new(5.0, -1.0, 200.0, 2.0, 3.0), Err(Error::Geometry { key: "w", .. })));
+        assert!(matches!(Spiral::new(5.0, 10.0, f64::NAN, 2.0, 3.0), Err(Error::Geometry { key: "dout", .. })));
+        assert!(matches!(Spiral::new(5.0, 10.0, 200.0, 2.0, 0.0), Err(Error::Geometry { key: "t", .. })));
     }
 }

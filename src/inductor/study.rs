@@ -1,7 +1,7 @@
-use std::fmt;
 use std::path::Path;
 
 use super::{asgaran, greenhouse, jenei, mohan, Spiral, Terms};
+use crate::Error;
 
 /// Widest deviation of a closed form from our Greenhouse sum.
 pub const BAND: f64 = 0.15;
@@ -54,25 +54,6 @@ impl Model {
     }
 }
 
-#[derive(Debug, Clone, PartialEq)]
-pub struct StudyError {
-    pub path: String,
-    pub line: usize,
-    pub reason: String,
-}
-
-impl fmt::Display for StudyError {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        if self.line == 0 {
-            write!(f, "{}: {}", self.path, self.reason)
-        } else {
-            write!(f, "{} line {}: {}", self.path, self.line, self.reason)
-        }
-    }
-}
-
-impl std::error::Error for StudyError {}
-
 /// One row of Table 1, lengths in um.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Geometry {
@@ -92,10 +73,10 @@ pub struct PaperValues {
 }
 
 // FIXTURES
-fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, StudyError> {
+fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, Error> {
     let shown = path.display().to_string();
-    let failure = |line: usize, reason: String| StudyError { path: shown.clone(), line, reason };
-    let text = std::fs::read_to_string(path).map_err(|e| failure(0, format!("cannot be read ({e})")))?;
+    let failure = |line: usize, reason: String| Error::Table { file: shown.clone(), line, reason };
+    let text = std::fs::read_to_string(path).map_err(|e| Error::unreadable(path, &e))?;
 
     let mut lines = text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty() && !line.starts_with('#'));
     match lines.next() {
@@ -130,14 +111,14 @@ fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, Stud
     Ok(rows)
 }
 
-pub fn read_table1(path: &Path) -> Result<Vec<Geometry>, StudyError> {
+pub fn read_table1(path: &Path) -> Result<Vec<Geometry>, Error> {
     Ok(numbered_rows(path, TABLE1_HEADER)?
         .into_iter()
         .map(|(number, v)| Geometry { number, s_um: v[0], w_um: v[1], dout_um: v[2], n: v[3] })
         .collect())
 }
 
-pub fn read_table2(path: &Path) -> Result<Vec<PaperValues>, StudyError> {
+pub fn read_table2(path: &Path) -> Result<Vec<PaperValues>, Error> {
     Ok(numbered_rows(path, TABLE2_HEADER)?
         .into_iter()
         .map(|(number, v)| PaperValues { number, models_nh: [v[0], v[1], v[2], v[3]], simulator_nh: v[4] })
@@ -162,7 +143,7 @@ pub fn is_gated(number: u32) -> bool {
 pub struct Entry {
     pub geometry: Geometry,
     pub paper: PaperValues,
-    pub greenhouse: greenhouse::Sums,
+    pub greenhouse: Terms,
     pub models: [f64; 4],
     pub asgaran: Terms,
 }
@@ -195,13 +176,13 @@ impl Miss {
     }
 }
 
-pub fn run(table1: &Path, table2: &Path) -> Result<Vec<Entry>, StudyError> {
+pub fn run(table1: &Path, table2: &Path) -> Result<Vec<Entry>, Error> {
     let geometries = read_table1(table1)?;
     let papers = read_table2(table2)?;
     let mut entries = Vec::new();
     for (geometry, paper) in geometries.into_iter().zip(papers) {
         let spiral = Spiral::top_metal2(geometry.s_um, geometry.w_um, geometry.dout_um, geometry.n).map_err(|e| {
-            StudyError { path: table1.display().to_string(), line: 0, reason: format!("inductor {}: {e}", geometry.number) }
+            Error::Table { file: table1.display().to_string(), line: 0, reason: format!("inductor {}: {e}", geometry.number) }
         })?;
         entries.push(Entry {
             geometry,
@@ -313,9 +294,9 @@ The models and their corrections are described in `doc/inductor_models.md`.\n\n"
         out.push_str(&format!(
             "| {} | {} | {} ({}) | {} | {} ({}) | {} | {} ({}) |\n",
             entry.geometry.number,
-            nh(gh.self_sum),
+            nh(gh.self_term),
             nh(terms.self_term),
-            percent(deviation(terms.self_term, gh.self_sum)),
+            percent(deviation(terms.self_term, gh.self_term)),
             nh(gh.negative),
             nh(terms.negative),
             percent(deviation(terms.negative, gh.negative)),

@@ -1,6 +1,6 @@
-use crate::describe::Guard;
-use crate::geometry::{Cell, Nm, Rect};
-use crate::tech::{self, Layer};
+use super::Cell;
+use crate::geometry::{Nm, Rect};
+use crate::tech::{self, Guard, Layer};
 
 /// Activ and Metal1 width of the ring: one contact with Cnt.c on both sides.
 pub const RING_WIDTH: Nm = Nm(tech::CONT_SIZE.0 + 2 * tech::ACTIV_ENCLOSE_CONT.0);

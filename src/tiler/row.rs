@@ -1,6 +1,6 @@
-use crate::describe::Device;
-use crate::geometry::{Cell, Nm, Rect};
-use crate::tech::{self, Layer};
+use super::Cell;
+use crate::geometry::{Nm, Rect};
+use crate::tech::{self, Device, Layer};
 
 /// One position along a row of fingers, left to right.
 #[derive(Debug, Clone, PartialEq)]
@@ -19,6 +19,7 @@ pub struct Row {
 }
 
 /// Where a drawn row ended up: its Metal2 rails by net and its extent.
+#[derive(Debug, Clone)]
 pub struct DrawnRow {
     pub rails: Vec<(String, Rect)>,
     pub top: Nm,
@@ -36,6 +37,14 @@ pub const CONTACT_PAD: Nm = Nm(tech::CONT_SIZE.0 + 2 * tech::ACTIV_ENCLOSE_CONT.
 /// from the source and drain strips when the gate is short.
 const GATE_CONTACT_RISE: Nm = Nm(300);
 const RAIL_CLEARANCE: Nm = Nm(300);
+
+/// A Metal1 strip from a diffusion or gate contact down or up to its rail.
+struct Strip {
+    centre: Nm,
+    rail_bottom: Nm,
+    net: String,
+    gate: bool,
+}
 
 impl Row {
     fn narrow(&self) -> bool {
@@ -68,7 +77,7 @@ impl Row {
 
         // VERTICAL PLAN
         let diffusion_rail = |net: &str| {
-            let index = diffusion_nets.iter().position(|n| n == net).expect("every diffusion net has a rail");
+            let index = diffusion_nets.iter().position(|name| name == net).expect("the caller gives every diffusion net a rail");
             bottom + RAIL_PITCH * index as i64
         };
         let activ_bottom = bottom + RAIL_PITCH * (diffusion_nets.len() as i64 - 1) + RAIL_WIDTH + RAIL_CLEARANCE + tech::POLY_ENDCAP;
@@ -78,7 +87,7 @@ impl Row {
         let head_top = gate_contact_bottom + tech::CONT_SIZE + tech::POLY_ENCLOSE_CONT;
         let first_gate_rail = head_top + RAIL_CLEARANCE;
         let gate_rail = |net: &str| {
-            let index = gate_nets.iter().position(|n| n == net).expect("every gate net has a rail");
+            let index = gate_nets.iter().position(|name| name == net).expect("the caller gives every gate net a rail");
             first_gate_rail + RAIL_PITCH * index as i64
         };
         let top = first_gate_rail + RAIL_PITCH * (gate_nets.len() as i64 - 1) + RAIL_WIDTH;
@@ -87,7 +96,7 @@ impl Row {
         let mut x = left;
         let mut segment_left = left;
         let mut activ_rects = Vec::new();
-        let mut strips: Vec<(Nm, Nm, String, bool)> = Vec::new(); // centre, rail bottom, net, is gate
+        let mut strips: Vec<Strip> = Vec::new();
         let count = self.elements.len();
         for (index, element) in self.elements.iter().enumerate() {
             match element {
@@ -103,7 +112,7 @@ impl Row {
                         x + width / 2
                     };
                     self.contacts(cell, centre, activ_bottom, activ_top, net);
-                    strips.push((centre, diffusion_rail(net), net.clone(), false));
+                    strips.push(Strip { centre, rail_bottom: diffusion_rail(net), net: net.clone(), gate: false });
                     x = x + width;
                     if at_right {
                         activ_rects.push(Rect::new(segment_left, activ_bottom, x, activ_top));
@@ -120,7 +129,7 @@ impl Row {
                     };
                     cell.draw(Layer::GatPoly, Rect::new(head_left, head_top - head, head_right, head_top), Some(net));
                     cell.draw(Layer::Cont, Rect::new(centre - tech::CONT_SIZE / 2, gate_contact_bottom, centre + tech::CONT_SIZE / 2, gate_contact_bottom + tech::CONT_SIZE), Some(net));
-                    strips.push((centre, gate_rail(net), net.clone(), true));
+                    strips.push(Strip { centre, rail_bottom: gate_rail(net), net: net.clone(), gate: true });
                     x = x + self.l;
                 }
                 Element::Break => {
@@ -134,9 +143,9 @@ impl Row {
         }
 
         // METAL1 STRIPS AND VIAS
-        for (centre, rail_bottom, net, is_gate) in &strips {
+        for Strip { centre, rail_bottom, net, gate } in &strips {
             let via = Rect::new(*centre - tech::VIA_SIZE / 2, *rail_bottom + (RAIL_WIDTH - tech::VIA_SIZE) / 2, *centre - tech::VIA_SIZE / 2 + tech::VIA_SIZE, *rail_bottom + (RAIL_WIDTH - tech::VIA_SIZE) / 2 + tech::VIA_SIZE);
-            let (from, to) = if *is_gate {
+            let (from, to) = if *gate {
                 (gate_contact_bottom - tech::METAL1_ENDCAP_CONT, via.top + tech::METAL_ENDCAP_VIA)
             } else {
                 (via.bottom - tech::METAL_ENDCAP_VIA, self.top_contact(activ_top) + tech::METAL1_ENDCAP_CONT)
@@ -146,7 +155,7 @@ impl Row {
         }
 
         // RAILS
-        let activ = activ_rects.iter().copied().reduce(|a, b| a.union(&b)).expect("a row has Activ");
+        let activ = activ_rects.iter().copied().reduce(|a, b| a.union(&b)).expect("a row ends in a diffusion, so it has Activ");
         let mut rails = Vec::new();
         for net in diffusion_nets {
             rails.push((net.clone(), Rect::new(activ.left, diffusion_rail(net), activ.right, diffusion_rail(net) + RAIL_WIDTH)));
@@ -188,7 +197,7 @@ impl Row {
 
     fn top_contact(&self, activ_top: Nm) -> Nm {
         let activ_bottom = activ_top - self.finger_w;
-        *self.contact_rows(activ_bottom, activ_top).last().expect("one contact at least") + tech::CONT_SIZE
+        *self.contact_rows(activ_bottom, activ_top).last().expect("contact_rows gives one row at least") + tech::CONT_SIZE
     }
 
     fn contacts(&self, cell: &mut Cell, centre: Nm, activ_bottom: Nm, activ_top: Nm, net: &str) {

@@ -1,8 +1,8 @@
-use super::row::{half_on_grid, RAIL_PITCH, RAIL_WIDTH, STRIP_WIDTH};
-use super::{guard, BODY, RING_CLEARANCE, RING_WIDTH};
-use crate::describe::{Guard, ResArrayDescription};
-use crate::geometry::{Cell, Nm, Rect};
-use crate::tech::{self, Layer};
+use super::ResArray;
+use crate::geometry::{Nm, Rect};
+use crate::tech::{self, Guard, Layer, BODY};
+use crate::tiler::row::{half_on_grid, RAIL_PITCH, RAIL_WIDTH, STRIP_WIDTH};
+use crate::tiler::{self, guard, Cell, RING_CLEARANCE};
 
 /// Space between neighbouring units and their head bars.
 const UNIT_SPACE: Nm = Nm(300);
@@ -19,7 +19,7 @@ const _: () = {
     assert!(ring_gap >= tech::PSD_SPACE.0 && ring_gap >= tech::EXTBLOCK_PSD_SPACE.0);
 };
 
-pub fn draw(description: &ResArrayDescription) -> Cell {
+pub fn draw(description: &ResArray) -> Cell {
     let mut cell = Cell::new(&description.name);
     let w = description.unit_w;
     let positions = description.series as usize;
@@ -83,8 +83,8 @@ pub fn draw(description: &ResArrayDescription) -> Cell {
         if node < positions {
             lefts.extend((0..parallel).map(|copy| working(node, copy)));
         }
-        let left = *lefts.iter().min().expect("a node joins a unit");
-        let right = *lefts.iter().max().expect("a node joins a unit") + w;
+        let left = *lefts.iter().min().expect("a node joins a unit: series is at least 1 (res_array check)");
+        let right = *lefts.iter().max().expect("a node joins a unit: series is at least 1 (res_array check)") + w;
         let (low, high) = if node % 2 == 0 { bottom_bar } else { top_bar };
         let net = ports.iter().find(|(n, _)| *n == node).map(|(_, net)| net.as_str());
         let bar = Rect::new(left, low, right, high);
@@ -140,7 +140,7 @@ pub fn draw(description: &ResArrayDescription) -> Cell {
     }
 
     // GUARD RING AND DUMMY TIES
-    let content = cell.bounding_box().expect("units drawn");
+    let content = cell.bounding_box().expect("units are drawn before the ring");
     let outer = guard::draw(&mut cell, Guard::Substrate, content.grown(RING_CLEARANCE), BODY);
     for bar in dummy_bars {
         let tie = if bar.left == array.left {
@@ -150,8 +150,7 @@ pub fn draw(description: &ResArrayDescription) -> Cell {
         };
         cell.draw(Layer::Metal1, tie, Some(BODY));
     }
-    let pin = Rect::new(outer.left + RING_WIDTH, outer.bottom, outer.left + RING_WIDTH * 2, outer.bottom + RING_WIDTH);
-    cell.label(BODY, Layer::Metal1, pin);
+    tiler::label_body(&mut cell, outer);
     cell
 }
 

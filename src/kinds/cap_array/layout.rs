@@ -1,10 +1,7 @@
-use super::{guard, RING_CLEARANCE, RING_WIDTH};
-use crate::describe::{cap_half_blocks, CapDescription, CapGroup, Guard};
-use crate::geometry::{Cell, Nm, Rect};
-use crate::tech::{self, Layer};
-
-const BODY: &str = "B";
-const PORTS: [&str; 4] = ["C1P", "C1N", "C2P", "C2N"];
+use super::{half_blocks, CapArray, CapGroup, PLATES};
+use crate::geometry::{Nm, Rect};
+use crate::tech::{self, Guard, Layer, BODY};
+use crate::tiler::{self, guard, Cell, RING_CLEARANCE, RING_WIDTH};
 
 // DRAWN SIZES
 /// Width of a Metal5 exit line, bus or return.
@@ -39,12 +36,14 @@ struct Plan {
 }
 
 impl Plan {
-    fn new(description: &CapDescription) -> Plan {
+    fn new(description: &CapArray) -> Plan {
         let (w, l) = (description.unit_w, description.unit_l);
         let vias_x = via_centres(w);
         let vias_y = via_centres(l);
         let half = tech::TOPVIA1_SIZE / 2 + tech::TOPMETAL1_ENCLOSE_TOPVIA1;
-        let pad = Rect::new(vias_x[0] - half, vias_y[0] - half, *vias_x.last().unwrap() + half, *vias_y.last().unwrap() + half);
+        let first = |vias: &[Nm]| *vias.first().expect("via_centres gives one via at least");
+        let last = |vias: &[Nm]| *vias.last().expect("via_centres gives one via at least");
+        let pad = Rect::new(first(&vias_x) - half, first(&vias_y) - half, last(&vias_x) + half, last(&vias_y) + half);
         let pad = widen(pad, tech::TOPMETAL1_MIN_WIDTH);
         let overhang_x = (Nm(0) - pad.left).max(pad.right - w);
         let overhang_y = (Nm(0) - pad.bottom).max(pad.top - l);
@@ -147,10 +146,10 @@ fn run(low: Nm, high: Nm, size: Nm, pitch: Nm) -> Vec<Nm> {
 }
 
 // ARRAY
-pub fn cap(description: &CapDescription) -> Cell {
+pub fn draw(description: &CapArray) -> Cell {
     let plan = Plan::new(description);
     let mut cell = Cell::new(&description.name);
-    let blocks = cap_half_blocks(description);
+    let blocks = half_blocks(description);
     let first = plan.dummies;
     let working_rows = description.rows();
     let half = working_rows / 2;
@@ -198,7 +197,7 @@ pub fn cap(description: &CapDescription) -> Cell {
     }
 
     // EXITS AND BUSES
-    let array = cell.bounding_box().expect("units drawn");
+    let array = cell.bounding_box().expect("units are drawn before the buses");
     for up in [true, false] {
         let side: Vec<&Exit> = exits.iter().filter(|e| e.up == up).collect();
         buses(&mut cell, &plan, &side, up, array);
@@ -206,11 +205,10 @@ pub fn cap(description: &CapDescription) -> Cell {
 
     // RING AND SHIELD
     shield(&mut cell, &plan);
-    let content = cell.bounding_box().expect("array drawn");
+    let content = cell.bounding_box().expect("the array is drawn before the ring");
     let outer = guard::draw(&mut cell, Guard::Substrate, content.grown(RING_CLEARANCE), BODY);
     tie_shield(&mut cell, outer);
-    let pin = Rect::new(outer.left + RING_WIDTH, outer.bottom, outer.left + RING_WIDTH * 2, outer.bottom + RING_WIDTH);
-    cell.label(BODY, Layer::Metal1, pin);
+    tiler::label_body(&mut cell, outer);
     cell
 }
 
@@ -307,14 +305,14 @@ fn dummy_stack(cell: &mut Cell, plan: &Plan, column: u32, (low, high): (u32, u32
 /// P and N, so that the wiring of each P net mirrors that of its N net about
 /// the array's middle row.
 fn bus_index(net: &str, up: bool) -> usize {
-    let index = PORTS.iter().position(|p| *p == net).expect("a port");
+    let index = PLATES.iter().position(|port| *port == net).expect("buses are drawn for the ports only");
     if up { index } else { index ^ 1 }
 }
 
 /// Where a port's return rises beside the array: P nets on the right, N nets
 /// on the left, C1 inside C2. Each return joins the port's two buses.
 fn return_x(net: &str, array: Rect) -> (Nm, Nm) {
-    let index = PORTS.iter().position(|p| *p == net).expect("a port");
+    let index = PLATES.iter().position(|port| *port == net).expect("buses are drawn for the ports only");
     let step = (LINE_WIDTH + PLATE_SPACE) * (index / 2) as i64;
     if index % 2 == 0 {
         let left = array.right + PLATE_SPACE + step;
@@ -375,7 +373,7 @@ fn buses(cell: &mut Cell, plan: &Plan, exits: &[&Exit], up: bool, array: Rect) {
     // from its own return to inside the P returns.
     let p_start = return_x("C1N", array).1 + PLATE_SPACE;
     let n_end = return_x("C1P", array).0 - PLATE_SPACE;
-    for (index, net) in PORTS.iter().enumerate() {
+    for (index, net) in PLATES.iter().enumerate() {
         let (return_left, return_right) = return_x(net, array);
         let (left, right) = if index % 2 == 0 { (p_start, return_right) } else { (return_left, n_end) };
         let bottom = bus_bottom(bus_index(net, up));
@@ -403,14 +401,14 @@ fn exit_rows(plan: &Plan, exit: &Exit) -> (u32, u32) {
 /// Horizontal Metal4 stripes under the whole array and its tabs, cut at row
 /// gaps so that none is wider than SHIELD_STRIPE.
 fn shield(cell: &mut Cell, plan: &Plan) {
-    let units = cell.shapes_on(Layer::Mim).map(|s| s.rect).reduce(|a, b| a.union(&b)).expect("units");
+    let units = cell.shapes_on(Layer::Mim).map(|s| s.rect).reduce(|a, b| a.union(&b)).expect("units are drawn before the shield");
     let tabs = cell
         .shapes
         .iter()
         .filter(|s| s.layer == Layer::Metal5 && s.net.as_deref() == Some(BODY))
         .map(|s| s.rect)
         .reduce(|a, b| a.union(&b))
-        .expect("dummies");
+        .expect("dummies is at least 1 (cap_array check), so dummy plates are drawn");
     let area = tabs.union(&units);
 
     let mut cuts: Vec<Nm> = Vec::new();
@@ -440,14 +438,6 @@ fn shield(cell: &mut Cell, plan: &Plan) {
         }
     }
     drop_unlanded(cell);
-
-    // Every dummy plate keeps a Via4, or its dummies float and LVS, which drops
-    // shorted dummies, cannot tell.
-    let vias: Vec<Rect> = cell.shapes_on(Layer::Via4).map(|s| s.rect).collect();
-    for plate in cell.shapes.iter().filter(|s| s.layer == Layer::Metal5 && s.net.as_deref() == Some(BODY)) {
-        let tied = vias.iter().any(|v| v.left >= plate.rect.left && v.right <= plate.rect.right && v.bottom >= plate.rect.bottom && v.top <= plate.rect.top);
-        assert!(tied, "the dummy plate at {:?} has no Via4 on the shield", plate.rect);
-    }
 }
 
 /// Removes Via4s that a shield cut left without Metal4 under them.

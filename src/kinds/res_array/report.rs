@@ -1,8 +1,8 @@
-use std::fmt::Write;
-
-use crate::describe::ResArrayDescription;
+use super::ResArray;
 use crate::geometry::Nm;
+use crate::netlist::line;
 use crate::tech;
+use crate::Error;
 
 /// Largest error of a tap ratio against its target, and of a step against the
 /// geometric step, as a fraction (plan review R4).
@@ -27,8 +27,8 @@ pub struct ResFigures {
     pub taps: Vec<Tap>,
 }
 
-/// One rppd unit at the specification's targets: the body at the sheet
-/// resistance over the electrical width, and two heads.
+/// The resistance of one rppd unit in ohm at the specification's targets: the
+/// body at the sheet resistance over the electrical width, and two heads.
 pub fn unit_ohm(w: Nm, l: Nm) -> f64 {
     let body = tech::RPPD_SHEET_OHM * l.um() / (w.um() + tech::RPPD_WIDTH_DELTA_UM);
     let heads = 2.0 * tech::RPPD_HEAD_OHM_UM / w.um();
@@ -37,21 +37,21 @@ pub fn unit_ohm(w: Nm, l: Nm) -> f64 {
 
 /// Resistance of every tap from A, counting units only. The Metal1 between
 /// heads is left out.
-pub fn figures(d: &ResArrayDescription) -> ResFigures {
-    let unit = unit_ohm(d.unit_w, d.unit_l);
-    let position = unit / d.parallel as f64;
-    let nominal = d.nominal_units() * position;
-    let taps = d
+pub fn figures(description: &ResArray) -> ResFigures {
+    let unit = unit_ohm(description.unit_w, description.unit_l);
+    let position = unit / description.parallel as f64;
+    let nominal = description.nominal_units() * position;
+    let taps = description
         .tap_ports()
         .into_iter()
-        .zip(d.tap_units())
-        .zip(d.targets())
+        .zip(description.tap_units())
+        .zip(description.targets())
         .map(|((port, units), target)| {
             let ohm = units as f64 * position;
             Tap { port, units, ohm, ratio: ohm / nominal, target }
         })
         .collect();
-    ResFigures { unit_ohm: unit, nominal_ohm: nominal, step: d.step(), taps }
+    ResFigures { unit_ohm: unit, nominal_ohm: nominal, step: description.step(), taps }
 }
 
 // TRIM RANGE
@@ -80,17 +80,18 @@ impl TrimRange {
 
 /// The worst tap ratio and the worst step. Fewer than two taps, or a value that
 /// is not a positive number, cannot be judged.
-pub fn trim_range(figures: &ResFigures) -> Result<TrimRange, String> {
+pub fn trim_range(figures: &ResFigures) -> Result<TrimRange, Error> {
+    let refuse = |reason: String| Error::Figure { figure: "the trim range".into(), reason };
     let taps = &figures.taps;
     if taps.len() < 2 {
-        return Err(format!("{} taps cannot span a range", taps.len()));
+        return Err(refuse(format!("{} taps cannot span a range", taps.len())));
     }
     let positive = |value: f64| value.is_finite() && value > 0.0;
     if let Some(tap) = taps.iter().find(|tap| !positive(tap.ratio) || !positive(tap.target)) {
-        return Err(format!("{} has ratio {} and target {}", tap.port, tap.ratio, tap.target));
+        return Err(refuse(format!("{} has ratio {} and target {}", tap.port, tap.ratio, tap.target)));
     }
     if !positive(figures.step) {
-        return Err(format!("the geometric step is {}", figures.step));
+        return Err(refuse(format!("the geometric step is {}", figures.step)));
     }
 
     let mut worst_ratio = (String::new(), -1.0);
@@ -111,26 +112,27 @@ pub fn trim_range(figures: &ResFigures) -> Result<TrimRange, String> {
 }
 
 // REPORT LINES
-pub fn lines(d: &ResArrayDescription) -> String {
-    let figures = figures(d);
+pub fn lines(description: &ResArray) -> String {
+    let figures = figures(description);
     let mut text = String::new();
-    writeln!(text, "unit_ohm = {:.3}", figures.unit_ohm).unwrap();
-    writeln!(text, "nominal_ohm = {:.1}", figures.nominal_ohm).unwrap();
+    line(&mut text, format!("unit_ohm = {:.3}", figures.unit_ohm));
+    line(&mut text, format!("nominal_ohm = {:.1}", figures.nominal_ohm));
     for tap in &figures.taps {
         let name = tap.port.to_lowercase();
-        writeln!(text, "{name}_units = {}", tap.units).unwrap();
-        writeln!(text, "{name}_ohm = {:.1}", tap.ohm).unwrap();
-        writeln!(text, "{name}_ratio = {:.4}", tap.ratio).unwrap();
-        writeln!(text, "{name}_target = {:.4}", tap.target).unwrap();
+        line(&mut text, format!("{name}_units = {}", tap.units));
+        line(&mut text, format!("{name}_ohm = {:.1}", tap.ohm));
+        line(&mut text, format!("{name}_ratio = {:.4}", tap.ratio));
+        line(&mut text, format!("{name}_target = {:.4}", tap.target));
     }
     match trim_range(&figures) {
         Ok(range) => {
-            writeln!(text, "worst_ratio_error_pct = {:.3}", range.worst_ratio.1 * 100.0).unwrap();
-            writeln!(text, "worst_ratio_tap = {}", range.worst_ratio.0).unwrap();
-            writeln!(text, "worst_step_error_pct = {:.3}", range.worst_step.1 * 100.0).unwrap();
-            writeln!(text, "worst_step_taps = {}", range.worst_step.0).unwrap();
+            line(&mut text, format!("worst_ratio_error_pct = {:.3}", range.worst_ratio.1 * 100.0));
+            line(&mut text, format!("worst_ratio_tap = {}", range.worst_ratio.0));
+            line(&mut text, format!("worst_step_error_pct = {:.3}", range.worst_step.1 * 100.0));
+            line(&mut text, format!("worst_step_taps = {}", range.worst_step.0));
         }
-        Err(reason) => writeln!(text, "trim_range = not judged ({reason})").unwrap(),
+        Err(Error::Figure { reason, .. }) => line(&mut text, format!("trim_range = not judged ({reason})")),
+        Err(other) => line(&mut text, format!("trim_range = not judged ({other})")),
     }
     text
 }

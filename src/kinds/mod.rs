@@ -1,0 +1,132 @@
+use std::path::Path;
+
+use crate::tech::KIT;
+use crate::tiler::Cell;
+use crate::Error;
+
+pub mod common;
+
+/// One kind of cell. Its layout and netlist walks are separate modules of its
+/// folder that never import each other; both read the description and the
+/// port list.
+pub trait Kind: Sized {
+    /// Builds the description from a description's keys, less `kind` and `kit`.
+    fn parse(table: toml::Table) -> Result<Self, Error>;
+    fn name(&self) -> &str;
+    /// The subcircuit's ports in order.
+    fn ports(&self) -> Vec<String>;
+    /// The tiler's walk: every shape of the cell.
+    fn layout(&self) -> Cell;
+    /// The netlister's walk: the subcircuit's device lines after the header.
+    fn netlist(&self, text: &mut String);
+    /// The report lines that follow the cell's size, each `name = number`.
+    fn report(&self, cell: &Cell) -> String;
+}
+
+// REGISTRY
+macro_rules! registry {
+    ($($kind:literal => $variant:ident($folder:ident::$description:ident),)*) => {
+        $(pub mod $folder;)*
+
+        /// The kinds a description may name.
+        pub const KINDS: &[&str] = &[$($kind),*];
+
+        #[derive(Debug, Clone, PartialEq)]
+        pub enum Description {
+            $($variant($folder::$description),)*
+        }
+
+        fn parse_kind(kind: &str, table: toml::Table) -> Option<Result<Description, Error>> {
+            match kind {
+                $($kind => Some(<$folder::$description as Kind>::parse(table).map(Description::$variant)),)*
+                _ => None,
+            }
+        }
+
+        macro_rules! each {
+            ($self:expr, $cell:ident => $body:expr) => {
+                match $self {
+                    $(Description::$variant($cell) => $body,)*
+                }
+            };
+        }
+    };
+}
+
+registry! {
+    "mos" => Mos(mos::Mos),
+    "diff_pair" => DiffPair(diff_pair::DiffPair),
+    "cascode_mirror" => CascodeMirror(cascode_mirror::CascodeMirror),
+    "res_array" => ResArray(res_array::ResArray),
+    "cap_array" => CapArray(cap_array::CapArray),
+}
+
+impl Description {
+    pub fn name(&self) -> &str {
+        each!(self, description => description.name())
+    }
+
+    pub fn ports(&self) -> Vec<String> {
+        each!(self, description => description.ports())
+    }
+
+    /// Every shape of the cell, moved so that its bounding box starts at the origin.
+    pub fn layout(&self) -> Cell {
+        let mut cell = each!(self, description => description.layout());
+        cell.normalise();
+        cell
+    }
+
+    /// The ngspice subcircuit, worked out from the description alone, never
+    /// from the tiler's shapes, so that LVS compares two separate walks.
+    pub fn netlist(&self) -> String {
+        let mut text = String::new();
+        crate::netlist::header(&mut text, self.name(), &self.ports());
+        each!(self, description => description.netlist(&mut text));
+        text.push_str(".ends\n");
+        text
+    }
+
+    /// What signoff does not compute: the cell's width and height, then the kind's own figures.
+    pub fn report(&self, cell: &Cell) -> String {
+        let (width, height) = cell.bounding_box().map_or((0.0, 0.0), |bbox| (bbox.width().um(), bbox.height().um()));
+        let mut text = format!("width_um = {width:.3}\nheight_um = {height:.3}\n");
+        text.push_str(&each!(self, description => description.report(cell)));
+        text
+    }
+}
+
+// LOADING
+pub fn load(path: &Path) -> Result<Description, Error> {
+    let text = std::fs::read_to_string(path).map_err(|e| Error::unreadable(path, &e))?;
+    parse(&text).map_err(|e| e.in_file(path))
+}
+
+pub fn parse(text: &str) -> Result<Description, Error> {
+    let mut table: toml::Table = toml::from_str(text).map_err(|e| {
+        let reason = match e.span() {
+            Some(span) => {
+                let line = text.bytes().take(span.start).filter(|byte| *byte == b'\n').count() + 1;
+                format!("{} at line {line}", e.message().trim().replace('\n', " "))
+            }
+            None => e.message().trim().replace('\n', " "),
+        };
+        Error::Garbled { file: String::new(), reason }
+    })?;
+
+    let kinds = KINDS.join(", ");
+    let kind = match table.remove("kind") {
+        Some(toml::Value::String(kind)) => kind,
+        Some(other) => return Err(Error::UnknownKind { file: String::new(), value: other.to_string(), kinds }),
+        None => {
+            let rule = format!("every description names its kind, one of {kinds}");
+            return Err(Error::Missing { file: String::new(), key: "kind".into(), rule });
+        }
+    };
+    match table.remove("kit") {
+        None => {}
+        Some(toml::Value::String(kit)) if kit == KIT => {}
+        Some(other) => return Err(Error::value("kit", other, format!("the only kit is {KIT}"))),
+    }
+    parse_kind(&kind, table).unwrap_or_else(|| Err(Error::UnknownKind { file: String::new(), value: format!("\"{kind}\""), kinds }))
+}

@@ -1,0 +1,61 @@
+use crate::geometry::Rect;
+use crate::tech::Layer;
+
+/// One drawn rectangle, with the net it belongs to where the tiler knows it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Shape {
+    pub layer: Layer,
+    pub rect: Rect,
+    pub net: Option<String>,
+}
+
+/// A port label: text and pin rectangle on one metal.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Port {
+    pub net: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
+/// A flat cell as the tiler draws it.
+#[derive(Debug, Clone, Default)]
+pub struct Cell {
+    pub name: String,
+    pub shapes: Vec<Shape>,
+    pub ports: Vec<Port>,
+}
+
+impl Cell {
+    pub fn new(name: &str) -> Cell {
+        Cell { name: name.to_string(), ..Default::default() }
+    }
+
+    pub fn draw(&mut self, layer: Layer, rect: Rect, net: Option<&str>) {
+        self.shapes.push(Shape { layer, rect, net: net.map(str::to_string) });
+    }
+
+    pub fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.ports.push(Port { net: net.to_string(), layer, rect });
+    }
+
+    pub fn bounding_box(&self) -> Option<Rect> {
+        self.shapes.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
+    }
+
+    pub fn shapes_on(&self, layer: Layer) -> impl Iterator<Item = &Shape> {
+        self.shapes.iter().filter(move |s| s.layer == layer)
+    }
+
+    /// Moves every shape so that the bounding box starts at the origin.
+    pub fn normalise(&mut self) {
+        if let Some(bbox) = self.bounding_box() {
+            let (dx, dy) = (-bbox.left, -bbox.bottom);
+            for shape in &mut self.shapes {
+                shape.rect = shape.rect.shifted(dx, dy);
+            }
+            for port in &mut self.ports {
+                port.rect = port.rect.shifted(dx, dy);
+            }
+        }
+    }
+}

@@ -1,0 +1,10 @@
+name = "pair_one_finger"
+kind = "diff_pair"
+device = "sg13_lv_nmos"
+finger_w = 2.0
+l = 1.0
+fingers = 1
+pattern = "interdigitated"
+sources = "split"
+dummies = 1
+guard = "substrate"

@@ -1,0 +1,271 @@
+# Cell kinds
+
+A description names one of five kinds, `mos`, `diff_pair`, `cascode_mirror`, `res_array` and `cap_array`. The kind fixes the keys the description takes, the ports of the cell in subcircuit order, how the tiler draws it and what `piploom report` prints for it. This note gives these kind by kind, after the keys and the port that every kind shares.
+
+## Every kind
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `name` | cell name, used for the GDS top cell, the LEF macro and the subcircuit | | letters, digits and underscores, not starting with a digit |
+| `kind` | the kind | | `mos`, `diff_pair`, `cascode_mirror`, `res_array` or `cap_array` |
+| `kit` | the process kit, the only optional key | | `ihp-sg13g2` |
+| `guard` | the ring around the cell | | `substrate` or `nwell`, as each kind states |
+
+Every other key is required. Lengths are in um and lie on the 0.005 um grid of "SG13G2 Open Source Layout Rules", section 3.1. Counts are whole numbers. A value outside its range is refused with the rule it breaks.
+
+The last port of every cell is B, the guard ring. It is the substrate for NMOS and rppd and the n-well for PMOS.
+
+`piploom report DESCRIPTION` prints what signoff does not compute, a `name = value` line for each figure. Every kind starts with these two lines.
+
+| line | value | unit |
+|---|---|---|
+| `width_um` | width of the cell | um |
+| `height_um` | height of the cell | um |
+
+## mos
+
+One transistor of one or more fingers in a row, with any dummy fingers at both ends.
+
+### Keys
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `device` | transistor model | | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `finger_w` | width of one finger | um | 0.15 (Act.a) to 10 |
+| `l` | gate length | um | 0.13 (Gat.a1) to 10 |
+| `fingers` | working fingers | | 1 to 64 |
+| `dummies` | dummy fingers at each end | | 0 to 4 |
+| `guard` | ring | | `substrate` for `sg13_lv_nmos`, `nwell` for `sg13_lv_pmos` |
+
+### Ports
+
+| port | net |
+|---|---|
+| D | drain |
+| G | gate |
+| S | source |
+| B | guard ring and the gates of the dummy fingers |
+
+### Layout
+
+A row of fingers has its source and drain rails on Metal2 below the Activ and its gate rails on Metal2 above it. The diffusions alternate S and D, starting with S. Each diffusion has a column of contacts under a Metal1 strip that drops a Via1 on its rail. The dummy gates have a rail of their own on B, which is tied to the ring.
+
+Fingers narrower than a contact pad get a contact pad of Activ. A finger width that is an odd multiple of the grid has its middle off the grid, so the pads sit on the grid point just below it (`nmos_min` and `pmos_min` are drawn at that size).
+
+The `diff_pair` and `cascode_mirror` kinds draw their rows in the same way.
+
+### Report
+
+| line | value | unit |
+|---|---|---|
+| `gate_area_um2` | working gate area, Activ under GatPoly with the dummy gates left out | um2 |
+
+## diff_pair
+
+Two matched transistors A and B, built from units of two fingers around one drain.
+
+### Keys
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `device` | transistor model | | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `finger_w` | width of one finger | um | 0.15 (Act.a) to 10 |
+| `l` | gate length | um | 0.13 (Gat.a1) to 10 |
+| `fingers` | working fingers of each side | | 2 to 64, even for `interdigitated`, a multiple of 4 for `common_centroid` |
+| `pattern` | placement of the units | | `interdigitated` or `common_centroid` |
+| `sources` | one source net, or a source net for each side | | `common` or `split` |
+| `dummies` | dummy fingers at each row end | | 1 to 4 |
+| `guard` | ring | | `substrate` for `sg13_lv_nmos`, `nwell` for `sg13_lv_pmos` |
+
+A finger count that cannot be centred is refused.
+
+### Ports
+
+With `sources = "common"` the ports are DA DB GA GB S B. With `sources = "split"` they are DA DB GA GB SA SB B.
+
+| port | net |
+|---|---|
+| DA | drain of side A |
+| DB | drain of side B |
+| GA | gate of side A |
+| GB | gate of side B |
+| S | common source (`sources = "common"`) |
+| SA | source of side A (`sources = "split"`) |
+| SB | source of side B (`sources = "split"`) |
+| B | guard ring and the gates of the dummy fingers |
+
+### Layout
+
+An interdigitated pair is one row of alternating units, ABAB. A common-centroid pair has two rows, ABBA repeated in the bottom row and its complement BAAB above it, so that both sides share one centroid in x and in y. The two rows are joined net by net with Metal3 straps to the left of the rows, a column for each net.
+
+Neighbouring units share their source diffusion where their source nets agree. With split sources the Activ is broken at every boundary between an A unit and a B unit, so the two sources never share a diffusion, and each side has its own Metal2 source rail.
+
+### Report
+
+| line | value | unit |
+|---|---|---|
+| `gate_area_um2` | working gate area of both sides, with the dummy gates left out | um2 |
+
+## cascode_mirror
+
+A cascoded current mirror of ratio 1:`ratio`, with a mirror row and a cascode row.
+
+### Keys
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `device` | transistor model | | `sg13_lv_nmos` or `sg13_lv_pmos` |
+| `ratio` | output current over input current | | 1 to 8 |
+| `mirror_finger_w` | finger width of the mirror devices | um | 0.15 (Act.a) to 10 |
+| `mirror_l` | gate length of the mirror devices | um | 0.13 (Gat.a1) to 10 |
+| `cascode_finger_w` | finger width of the cascode devices | um | 0.15 (Act.a) to 10 |
+| `cascode_l` | gate length of the cascode devices | um | 0.13 (Gat.a1) to 10 |
+| `dummies` | dummy fingers at each row end | | 1 to 4 |
+| `guard` | ring | | `substrate` for `sg13_lv_nmos`, `nwell` for `sg13_lv_pmos` |
+
+### Ports
+
+| port | net |
+|---|---|
+| IN | input, which drives the mirror gates and is the input cascode's drain |
+| OUT | output, the drain of the output cascode |
+| VC | gates of both cascodes |
+| S | sources of the mirror devices |
+| B | guard ring and the gates of the dummy fingers |
+
+### Layout
+
+The mirror row sits below the cascode row. Each unit is two fingers around one drain. An even ratio takes one input unit and an odd ratio two, and each input unit has `ratio` output units. The output units sit in equal numbers on both sides of the input units in each row, so both share one centroid. The nodes between the mirror and the cascode devices are internal, and the rails of nets in both rows are joined with Metal3 straps as in a common-centroid pair.
+
+### Report
+
+| line | value | unit |
+|---|---|---|
+| `gate_area_um2` | working gate area of both rows, with the dummy gates left out | um2 |
+
+## res_array
+
+A string of identical `rppd` units from A with taps along it, such as the trimmed Ra and Rdeg.
+
+### Keys
+
+```toml
+name = "res_trim"
+kind = "res_array"
+unit_w = 3.0            # um, GatPoly width
+unit_l = 0.555          # um, SalBlock length
+series = 67             # units from A to the last tap
+parallel = 1            # units side by side at each position
+dummies = 1             # per end
+taps = 8
+tap_low = 0.80
+tap_high = 1.25
+guard = "substrate"
+```
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `unit_w` | GatPoly width of a unit | um | 0.5 (Rppd.a) to 20 |
+| `unit_l` | SalBlock length of a unit | um | 0.5 (Rppd.e) to 50 |
+| `series` | positions in series from A to the last tap | | 1 to 400 |
+| `parallel` | units side by side at each position | | 1 to 8 |
+| `dummies` | dummy units at each end | | 0 to 4 |
+| `taps` | taps T0 to T(taps - 1) | | 2 to 16 |
+| `tap_low` | ratio of T0 to the nominal value | | above 0 and at most 4 |
+| `tap_high` | ratio of the last tap to the nominal value | | above `tap_low` and at most 4 |
+| `guard` | ring | | `substrate` |
+
+Tap k sits after n_k positions from A, n_k being the nearest whole number to series x (tap_low / tap_high) x (tap_high / tap_low)^(k / (taps - 1)). The last tap is then the whole string, and the nominal value, where a tap would read 1, is series / tap_high positions. A description is refused when T0 would sit after no position at all or when two taps would sit after the same number of positions.
+
+### Ports
+
+| port | net |
+|---|---|
+| A | start of the string |
+| T0 to T(taps - 1) | the taps, in order along the string |
+| B | guard ring, and both heads and the body of every dummy unit |
+
+### Layout
+
+A resistor string is a row of rppd units at a fixed pitch, each a GatPoly strip under pSD and EXTBlock with a row of contacts at both heads. One SalBlock covers the bodies of all units, and its length is the unit's l. Neighbouring positions are joined head to head on Metal1, alternately at the top and at the bottom, so the string runs left to right. Each of A and the taps has a Metal2 rail that runs from its via to the nearer side of the array, where its pin sits.
+
+Dummies sit at both ends. They stay in the netlist with both heads and the body on B, so that a simulation of the netlist holds every drawn unit. LVS drops them as shorted dummies. The netlister writes one `rppd` line for each unit, with the bend count `b=0`.
+
+### Report
+
+The unit's resistance is worked out from the target sheet resistance, line width delta and metal-to-body resistance of each head in "SG13G2 Open Source Process Specification", section 2.8. The Metal1 between heads and the rails are left out. Each tap gets four lines, `t0_units` to `t0_target` for T0 and so on.
+
+| line | value | unit |
+|---|---|---|
+| `unit_ohm` | resistance of one unit | ohm |
+| `nominal_ohm` | the nominal value, series / tap_high positions | ohm |
+| `tK_units` | positions from A to tap K | |
+| `tK_ohm` | R(A to TK) | ohm |
+| `tK_ratio` | R(A to TK) over the nominal value | |
+| `tK_target` | the geometric target of tap K | |
+| `worst_ratio_error_pct` | the largest error of a tap ratio against its target | % |
+| `worst_ratio_tap` | the tap with that error | |
+| `worst_step_error_pct` | the largest error of a step against the geometric step | % |
+| `worst_step_taps` | the two taps of that step | |
+
+## cap_array
+
+Two floating capacitors of `cap_cmim` units, C1 and C2 = C1 / 2, as the gm-C filter integrates on. Half the units of each capacitor have the top plate on P and half on N, so that both ends carry the same bottom-plate parasitic. The four groups (C1 top-P, C1 top-N, C2 top-P, C2 top-N) each sit point symmetric about the array centre.
+
+### Keys
+
+```toml
+name = "cap_c1c2"
+kind = "cap_array"
+unit_w = 11.13          # um, MIM of one unit
+unit_l = 11.13          # um
+c2_units = 8            # C1 gets twice as many
+columns = 6             # of the working array, rows follow
+dummies = 1             # rings of dummy units
+guard = "substrate"
+```
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `unit_w` | MIM width of one unit | um | 1.14 (MIM.a) to 100 |
+| `unit_l` | MIM length of one unit | um | 1.14 (MIM.a) to 100 |
+| `c2_units` | units of C2, C1 getting twice as many | | 1 to 240, with 3 `c2_units` / `columns` a whole even number |
+| `columns` | columns of the working array | | 6 to 48, a multiple of 6 |
+| `dummies` | rings of dummy units | | 1 to 4 |
+| `guard` | ring | | `substrate` |
+
+The working array has rows = 3 `c2_units` / `columns`.
+
+- Each column splits into an upper and a lower half. The upper halves, left to right, repeat the group order C1 top-P, C2 top-P, C1 top-N, C1 top-P, C2 top-N, C1 top-N. The lower half of column j holds the group of the upper half of column (columns - 1 - j).
+- So `columns` is a multiple of 6, and the rows must be a whole even number. Other values are refused as impossible to centre.
+- A unit is refused under MIM.a (1.14 um a side), under MIM.f (1.30 um2) or over MIM.g (5625 um2).
+- An array is refused when its MIM, dummies included, passes MIM.gR (174800 um2). The kit's deck checks that recommended limit on every cell, so even the smallest array of units at MIM.g cannot be signed off.
+
+### Ports
+
+| port | net |
+|---|---|
+| C1P | P end of C1 |
+| C1N | N end of C1 |
+| C2P | P end of C2 |
+| C2N | N end of C2 |
+| B | guard ring, the Metal4 shield and both plates of every dummy unit, which goes to ground |
+
+### Layout
+
+The bottom plates of a half column are one Metal5 plate over a Metal4 shield on B. Their top plates, reached through Vmim, are one TopMetal1 pad. The pad runs into a TopMetal1 strap in the gap on its right, and the plate runs into a Metal5 line in the gap on its left. Upper halves leave the array upwards and lower halves downwards, between the dummies. Above and below the array the lines rise onto TopMetal1 and drop on four Metal5 buses, whose order swaps P and N between top and bottom. Returns join each port's two buses, P ports on the right and N ports on the left. Nothing but a unit's own top plate lies over it, and nothing is drawn on TopMetal2.
+
+Dummy units are joined in stacks, with a tab on the outward side where TopVia1 ties their top plates and stacked Via4s tie their bottom plates to the shield. The shield is cut into stripes under 20 um, each tied to both side bars of the substrate ring.
+
+LVS drops the dummies, which are shorted, from both sides and does not count them. The netlister still writes one line for each of them, and `tests/cells.rs` holds their count to the drawn units.
+
+### Report
+
+| line | value | unit |
+|---|---|---|
+| `c1_pf` | C1, the floating value between C1P and C1N | pF |
+| `c2_pf` | C2, the floating value between C2P and C2N | pF |
+
+The values come from the area capacitance CMIMA of 1.5 fF/um2 and the perimeter capacitance CMIMP of 40 aF/um in "SG13G2 Open Source Process Specification", section 2.12. The kit's `cap_cmim` model carries the same values. Plate and wiring parasitics are left to signoff's extraction.
+
+`tests/cap_sim.rs` checks these against a second simulation. It runs ngspice on the netlisted cell with the kit's models at the typical corner, drives P and N with +0.5 V and -0.5 V at 1 MHz, and holds each reported value within 5 % of the measured one. It writes the comparison to `target/tmp/cap_sim_agree/comparison.md`, and it fails when ngspice, `PDK_ROOT` or the models are missing.
