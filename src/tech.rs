@@ -303,6 +303,12 @@ pub const RPPD_WIDTH_DELTA_UM: f64 = 0.006;
 /// RCRPPD, metal-to-body resistance of one head, in ohm um.
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
 
+// METAL1 FIGURES
+/// Metal1 sheet resistance in ohm per square, typical. We read it from the
+/// kit's Magic extraction rules (style ngspice, typical variant), since no text
+/// copy of the process specification's table is at hand.
+pub const METAL1_SHEET_OHM: f64 = 0.110;
+
 // CAP_CMIM UNITS
 /// Longest side of a unit the tiler draws.
 pub const MIM_MAX_SIDE: Nm = nm(100_000);

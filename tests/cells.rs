@@ -82,11 +82,84 @@ fn common_centroid_pair_shares_one_centroid() {
 }
 
 #[test]
-fn interdigitated_pair_is_one_unit_apart() {
-    // ABAB: the B units sit one unit pitch right of the A units.
+fn interdigitated_pair_shares_one_centroid() {
+    // ABBA: the mirrored interdigitation puts both sides at the row's middle.
     let cell = load("pair_interdigitated").layout();
     let (a, b) = (gate_centroid(&cell, "GA"), gate_centroid(&cell, "GB"));
-    assert!(b.0 > a.0 + 0.5, "A at {a:?}, B at {b:?}");
+    assert!((a.0 - b.0).abs() < 0.005 && (a.1 - b.1).abs() < 0.005, "A at {a:?}, B at {b:?}");
+}
+
+// EQUAL ROUTES
+/// Area in um2 and count of a net's shapes on a layer, as the tiler draws them.
+fn metal(cell: &Cell, layer: Layer, net: &str) -> (f64, usize) {
+    let shapes: Vec<Rect> = cell.shapes_on(layer).filter(|s| s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+    (shapes.iter().map(|r| r.area_um2()).sum(), shapes.len())
+}
+
+#[test]
+fn a_and_b_nets_of_a_pair_carry_the_same_metal() {
+    for (name, pairs) in [
+        ("pair_common_centroid", &[("SA", "SB"), ("DA", "DB"), ("GA", "GB")][..]),
+        ("pair_interdigitated", &[("DA", "DB"), ("GA", "GB")][..]),
+    ] {
+        let cell = load(name).layout();
+        for (a, b) in pairs {
+            for layer in [Layer::Metal1, Layer::Via1, Layer::Metal2, Layer::Via2, Layer::Metal3] {
+                let (area_a, count_a) = metal(&cell, layer, a);
+                let (area_b, count_b) = metal(&cell, layer, b);
+                assert_eq!(count_a, count_b, "{name}: {layer:?} shapes of {a} and {b}");
+                assert!((area_a - area_b).abs() < 1e-6, "{name}: {layer:?} of {a} is {area_a} um2, of {b} {area_b} um2");
+            }
+        }
+    }
+}
+
+#[test]
+fn cascode_row_is_centred_on_the_mirror_row() {
+    for name in ["mirror_nmos", "mirror_pmos"] {
+        let cell = load(name).layout();
+        let gates = |net: &str| {
+            let shapes: Vec<Rect> = cell.shapes_on(Layer::GatPoly).filter(|s| s.net.as_deref() == Some(net)).map(|s| s.rect).collect();
+            let left = shapes.iter().map(|r| r.left.um()).fold(f64::MAX, f64::min);
+            let right = shapes.iter().map(|r| r.right.um()).fold(f64::MIN, f64::max);
+            (left + right) / 2.0
+        };
+        let (mirror, cascode) = (gates("IN"), gates("VC"));
+        assert!((mirror - cascode).abs() <= 0.005, "{name}: mirror gates centred at {mirror}, cascode gates at {cascode}");
+    }
+}
+
+// SMALL DEVICES
+#[test]
+fn dummies_of_a_mos_cell_sit_on_the_source() {
+    for name in ["nmos_unit", "pmos_unit", "nmos_min", "pmos_min"] {
+        let text = load(name).netlist();
+        let dummies: Vec<&str> = text.lines().filter(|line| line.starts_with("XDUMMY")).collect();
+        assert!(!dummies.is_empty(), "{name} has no dummies");
+        for line in dummies {
+            let nets: Vec<&str> = line.split_whitespace().skip(1).take(4).collect();
+            assert_eq!(nets, ["S", "B", "S", "B"], "{name}: {line}");
+        }
+    }
+}
+
+#[test]
+fn contact_pads_keep_act_c_from_the_gates() {
+    // Act.c, the drain and source extension of "SG13G2 Open Source Layout
+    // Rules", is 0.23 um: the diffusion next to a gate keeps the finger's
+    // width for that long before a 0.30 um pad widens it.
+    for name in ["nmos_min", "pmos_min"] {
+        let cell = load(name).layout();
+        let pads: Vec<Rect> = cell.shapes_on(Layer::Activ).filter(|s| s.rect.width().0 == 300 && s.rect.height().0 == 300).map(|s| s.rect).collect();
+        let gates: Vec<Rect> = cell.shapes_on(Layer::GatPoly).filter(|s| s.rect.height() > s.rect.width()).map(|s| s.rect).collect();
+        assert!(!pads.is_empty() && !gates.is_empty(), "{name}");
+        for pad in &pads {
+            for gate in gates.iter().filter(|g| g.bottom < pad.top && pad.bottom < g.top) {
+                let space = (gate.left - pad.right).max(pad.left - gate.right);
+                assert!(space.0 >= 230, "{name}: pad {pad:?} is {} um from gate {gate:?}", space.um());
+            }
+        }
+    }
 }
 
 // CASCODE MIRROR

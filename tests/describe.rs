@@ -15,6 +15,7 @@ const REFUSED: &[&str] = &[
     "finger_w_under_act_a",
     "l_under_gat_a1",
     "common_centroid_six_fingers",
+    "interdigitated_six_fingers",
     "device_nokit",
     "kit_nokit",
     "missing_dummies",
@@ -88,6 +89,11 @@ fn l_at_gat_a1_loads() {
 #[test]
 fn common_centroid_with_six_fingers_is_refused() {
     refusal("common_centroid_six_fingers", &["fingers = 6", "cannot be centred", "multiple of 4"]);
+}
+
+#[test]
+fn interdigitated_with_six_fingers_is_refused() {
+    refusal("interdigitated_six_fingers", &["fingers = 6", "cannot be centred", "mirrored interdigitation", "multiple of 4"]);
 }
 
 #[test]
@@ -277,7 +283,7 @@ fn missing_file_names_the_file_in_plain_words() {
 #[test]
 fn pair_of_one_finger_a_side_is_refused() {
     refusal("pair_one_finger", &["fingers = 1", "minimum 2"]);
-    let pair = load("pair_two_fingers");
+    let pair = load("pair_four_fingers");
     assert!(pair.layout().shapes.len() > 0 && pair.netlist().contains("XMB DB GB SB B"));
 }
 

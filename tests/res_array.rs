@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use piploom::geometry::Nm;
-use piploom::kinds::res_array::report::{figures, trim_range, unit_ohm, ResFigures, Tap, TRIM_TOLERANCE};
+use piploom::kinds::res_array::report::{figures, heads_fraction, link_ohm, trim_range, unit_ohm, ResFigures, Tap, HEADS_LIMIT, TRIM_TOLERANCE};
 use piploom::kinds::res_array::ResArray;
 use piploom::kinds::{self, Description};
 
@@ -225,9 +225,13 @@ fn parallel_units_halve_every_tap() {
         Ok(Description::ResArray(d)) => figures(&d),
         other => panic!("{other:?}"),
     };
+    // The units of a position halve, while the head bar between two
+    // positions runs twice as far across two units side by side.
     for (one, two) in single.taps.iter().zip(&double.taps) {
-        assert!((one.ohm / two.ohm - 2.0).abs() < 1e-9, "{one:?} {two:?}");
-        assert_eq!(one.ratio, two.ratio);
+        let bars = (one.units - 1) as f64;
+        let units = |figures: &ResFigures, tap: &Tap| tap.ohm - bars * figures.link_ohm;
+        assert!((units(&single, one) / units(&double, two) - 2.0).abs() < 1e-9, "{one:?} {two:?}");
+        assert!((double.link_ohm / single.link_ohm - 2.0).abs() < 1e-9);
     }
 }
 
@@ -254,20 +258,22 @@ fn res_trim_spans_0_80_to_1_25_in_steps_of_6_6_percent() {
 
 #[test]
 fn series_64_puts_a_ratio_just_past_one_percent() {
-    // T2 sits after 47 of 64 units: 1.009 % over its target, while every step is within 0.9 %.
+    // T2 sits after 47 of 64 units: 1.009 % over its target on the units
+    // alone and 1.008 % with the head bars, while every step is within 0.9 %.
     let range = trim_range(&figures(&load_case("res_trim_64"))).unwrap();
     let misses = range.misses(TRIM_TOLERANCE);
     assert_eq!(misses.len(), 1, "{misses:?}");
-    assert!(misses[0].starts_with("the ratio of T2 is 1.009 %"), "{misses:?}");
+    assert!(misses[0].starts_with("the ratio of T2 is 1.008 %"), "{misses:?}");
 }
 
 #[test]
 fn series_66_puts_a_step_past_one_percent() {
-    // Every ratio is within 0.9 %, but T3 to T4 is 51 to 55 units.
+    // Every ratio is within 0.9 %, but T3 to T4 is 51 to 55 units, 1.182 %
+    // off on the units alone and 1.183 % with the head bars.
     let range = trim_range(&figures(&load_case("res_trim_66"))).unwrap();
     let misses = range.misses(TRIM_TOLERANCE);
     assert_eq!(misses.len(), 1, "{misses:?}");
-    assert!(misses[0].starts_with("the step T3 to T4 is 1.182 %"), "{misses:?}");
+    assert!(misses[0].starts_with("the step T3 to T4 is 1.183 %"), "{misses:?}");
 }
 
 /// Eight taps exactly on the geometric targets from 0.80 to 1.25.
@@ -279,7 +285,7 @@ fn ideal() -> ResFigures {
             Tap { port: format!("T{k}"), units: 0, ohm: target * 1000.0, ratio: target, target }
         })
         .collect();
-    ResFigures { unit_ohm: 1.0, nominal_ohm: 1000.0, step, taps }
+    ResFigures { unit_ohm: 1.0, link_ohm: 0.0, heads_fraction: 0.0, nominal_ohm: 1000.0, step, taps }
 }
 
 fn scaled(factors: &[(usize, f64)]) -> ResFigures {
@@ -362,4 +368,39 @@ fn a_garbled_ratio_cannot_be_judged() {
     let mut figures = ideal();
     figures.step = f64::NAN;
     assert!(trim_range(&figures).is_err());
+}
+
+// HEADS AND LINKS
+#[test]
+fn link_and_heads_of_res_trim_by_hand() {
+    // Link: 0.110 ohm/sq x (3.0 + 0.3) um / 1.0 um = 0.363 ohm.
+    // Heads: 2 x 35 ohm um / 3.0 um = 23.333 ohm of 71.337 ohm, 32.71 %.
+    let d = res_trim();
+    assert!((link_ohm(&d) - 0.363).abs() < 1e-9, "{}", link_ohm(&d));
+    assert!((heads_fraction(d.unit_w, d.unit_l) - 23.3333 / 71.3371).abs() < 1e-5);
+}
+
+#[test]
+fn heads_just_inside_and_just_past_the_limit() {
+    // At w = 3 um the heads are 23.333 ohm, and 19 x 23.333 ohm of body needs
+    // l = 443.33 x 3.006 / 260 = 5.1257 um.
+    assert!(heads_fraction(Nm(3000), Nm(5130)) <= HEADS_LIMIT);
+    assert!(heads_fraction(Nm(3000), Nm(5125)) > HEADS_LIMIT);
+}
+
+/// The heads of res_trim are over the limit, so the case stays in as a listed
+/// miss: the row must name the figure while it holds and go once it does not.
+#[test]
+fn heads_of_res_trim_are_held_to_the_pending_list() {
+    let d = res_trim();
+    let fraction = heads_fraction(d.unit_w, d.unit_l);
+    let pending = std::fs::read_to_string(support::root().join("signoff/pending")).expect("signoff/pending");
+    let row = pending.lines().find(|line| line.starts_with("miss:res_trim_heads "));
+    if fraction > HEADS_LIMIT {
+        let figure = format!("{:.2} %", fraction * 100.0);
+        let row = row.unwrap_or_else(|| panic!("the heads are {figure} of a unit and signoff/pending lists no miss:res_trim_heads"));
+        assert!(row.contains(&figure), "{row:?} does not give {figure}");
+    } else {
+        assert!(row.is_none(), "the heads are within the limit and signoff/pending still lists {row:?}");
+    }
 }

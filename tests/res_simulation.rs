@@ -50,8 +50,8 @@ fn kit() -> PathBuf {
 }
 
 /// The deck with a copy of the cell for each tap: A and B on ground, a current into the tap.
-fn deck() -> String {
-    let mut deck = format!("* {CELL} at tt, one copy a measured tap\n.lib cornerRES.lib res_typ\n.include {CELL}.spice\n.temp 27\n");
+fn deck(temp: i32) -> String {
+    let mut deck = format!("* {CELL} at tt and {temp} C, a copy for each measured tap\n.lib cornerRES.lib res_typ\n.include {CELL}.spice\n.temp {temp}\n");
     for tap in TAPS {
         let nodes: Vec<String> = (0..8)
             .map(|k| if format!("t{k}") == *tap { format!("{tap}_in") } else { format!("{tap}_open{k}") })
@@ -65,16 +65,16 @@ fn deck() -> String {
     deck + ".endc\n.end\n"
 }
 
-/// Runs ngspice in its own folder and returns R(A to tap) for every measured tap.
-fn simulate() -> HashMap<String, f64> {
+/// Runs ngspice in a folder of its own and returns R(A to tap) for every measured tap.
+fn simulate(test: &str, temp: i32) -> HashMap<String, f64> {
     let kit = kit();
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("res_simulation");
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("res_simulation_{test}_{temp}"));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::copy(kit.join(".spiceinit"), folder.join(".spiceinit")).unwrap();
     let description = root().join(format!("cells/{CELL}.toml"));
     piploom(&["netlist", description.to_str().unwrap(), folder.to_str().unwrap()]);
-    std::fs::write(folder.join("deck.cir"), deck()).unwrap();
+    std::fs::write(folder.join("deck.cir"), deck(temp)).unwrap();
 
     let output = Command::new("ngspice")
         .args(["-b", "deck.cir"])
@@ -106,7 +106,7 @@ fn simulate() -> HashMap<String, f64> {
 #[test]
 fn reported_tap_resistance_matches_ngspice() {
     let figures = report();
-    let measured = simulate();
+    let measured = simulate("agree", 27);
     for tap in TAPS {
         let reported = number(&figures, &format!("{tap}_ohm"));
         let simulated = measured[*tap];
@@ -122,4 +122,18 @@ fn reported_tap_resistance_matches_ngspice() {
         println!("{} ratio: piploom {reported:.4}, ngspice {simulated:.4}", tap.to_uppercase());
         assert!((reported / simulated - 1.0).abs() <= RATIO_TOLERANCE, "{tap}: piploom {reported}, ngspice {simulated}");
     }
+}
+
+// DRIFT
+/// The drift of the whole string from 27 to 125 C at tt, which the trim
+/// budget takes from here. It is printed for `doc/kinds.md` and held to the
+/// sign and size last recorded there, within a tenth of a percent.
+const DRIFT_PERCENT: f64 = -1.67;
+
+#[test]
+fn drift_from_27_to_125_c() {
+    let (cold, hot) = (simulate("drift", 27), simulate("drift", 125));
+    let drift = (hot["t7"] / cold["t7"] - 1.0) * 100.0;
+    println!("R(A to T7): {:.1} ohm at 27 C, {:.1} ohm at 125 C, drift {drift:+.2} %", cold["t7"], hot["t7"]);
+    assert!((drift - DRIFT_PERCENT).abs() <= 0.1, "drift {drift:+.3} % against {DRIFT_PERCENT:+.2} % recorded");
 }

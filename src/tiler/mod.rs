@@ -16,12 +16,23 @@ pub const ROW_GAP: Nm = Nm(600);
 const STRAP_WIDTH: Nm = Nm(300);
 const STRAP_PITCH: Nm = Nm(600);
 
+/// How neighbouring units of a row meet.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sharing {
+    /// Units share their source diffusion where the nets agree and are broken
+    /// apart where they do not.
+    WhereNetsAgree,
+    /// Every unit is an island of its own, so that each sees a break or a
+    /// dummy on both sides.
+    Never,
+}
+
 /// The elements of a row of two-finger units around shared drains, with
-/// dummies at both ends. Neighbouring units share their source diffusion where
-/// the nets agree and are broken apart where they do not.
+/// dummies at both ends.
 pub fn unit_elements<Unit: Copy>(
     units: &[Unit],
     dummies: u32,
+    sharing: Sharing,
     source: impl Fn(Unit) -> String,
     gate: impl Fn(Unit) -> String,
     drain: impl Fn(Unit) -> String,
@@ -34,7 +45,7 @@ pub fn unit_elements<Unit: Copy>(
         elements.push(Element::Gate(BODY.into()));
     }
     for (index, unit) in units.iter().enumerate() {
-        let shared = index > 0 && source(units[index - 1]) == source(*unit);
+        let shared = index > 0 && sharing == Sharing::WhereNetsAgree && source(units[index - 1]) == source(*unit);
         if index > 0 && !shared {
             elements.push(Element::Break);
         }
@@ -53,34 +64,55 @@ pub fn unit_elements<Unit: Copy>(
     elements
 }
 
-/// Joins the rails of each net that lies in more than one row with a Metal3
-/// strap left of the rows, one column for each net. The body needs none,
-/// because each row ties its body rail to the ring.
-pub fn strap_rows(cell: &mut Cell, rows: &[DrawnRow]) {
-    let mut nets: Vec<&String> = Vec::new();
-    for (net, _) in rows.iter().flat_map(|row| row.rails.iter()) {
-        let rows_with_net = rows.iter().filter(|row| row.rails.iter().any(|(name, _)| name == net)).count();
-        if net != BODY && rows_with_net > 1 && !nets.contains(&net) {
-            nets.push(net);
+/// Joins the rails of a net that lies in more than one row with a Metal3
+/// strap beside the rows. The columns count outward from the rows, `left` on
+/// the left and `right` on the right, so that a pair of matched nets given at
+/// the same place in both lists gets straps of the same length at the same
+/// distance. The body needs none, because each row ties its body rail to the
+/// ring.
+pub fn strap_rows(cell: &mut Cell, rows: &[DrawnRow], left: &[&str], right: &[&str]) {
+    let low = rows.iter().map(|row| row.activ.left).min().unwrap_or(Nm(0));
+    let high = rows.iter().map(|row| row.activ.right).max().unwrap_or(Nm(0));
+    let columns = left.iter().enumerate().map(|(index, net)| (*net, low - STRAP_PITCH * (index as i64 + 1), true));
+    let columns = columns.chain(right.iter().enumerate().map(|(index, net)| (*net, high + STRAP_PITCH * (index as i64 + 1), false)));
+    for (net, centre, on_left) in columns {
+        let rails: Vec<&Rect> = rows.iter().flat_map(|row| row.rails.iter()).filter(|(name, _)| name == net).map(|(_, rail)| rail).collect();
+        if net == BODY || rails.len() < 2 {
+            continue;
         }
-    }
-    let left = rows.iter().map(|row| row.activ.left).min().unwrap_or(Nm(0));
-    for (index, net) in nets.iter().enumerate() {
-        let centre = left - STRAP_PITCH * (index as i64 + 1);
         let mut vias = Vec::new();
-        for (_, rail) in rows.iter().flat_map(|row| row.rails.iter()).filter(|(name, _)| name == *net) {
+        for rail in rails {
             let via = Rect::centred(centre, rail.bottom + rail.height() / 2, tech::VIA_SIZE, tech::VIA_SIZE);
-            let reach = Rect::new(via.left - tech::METAL_ENDCAP_VIA, rail.bottom, rail.left, rail.top);
+            let reach = if on_left {
+                Rect::new(via.left - tech::METAL_ENDCAP_VIA, rail.bottom, rail.left, rail.top)
+            } else {
+                Rect::new(rail.right, rail.bottom, via.right + tech::METAL_ENDCAP_VIA, rail.top)
+            };
             cell.draw(Layer::Metal2, reach, Some(net));
             cell.draw(Layer::Via2, via, Some(net));
             vias.push(via);
         }
 
-        let low = vias.iter().map(|via| via.bottom).min().expect("a strapped net lies in two rows");
-        let high = vias.iter().map(|via| via.top).max().expect("a strapped net lies in two rows");
-        let strap = Rect::new(centre - STRAP_WIDTH / 2, low - tech::METAL_ENDCAP_VIA, centre + STRAP_WIDTH / 2, high + tech::METAL_ENDCAP_VIA);
+        let bottom = vias.iter().map(|via| via.bottom).min().expect("a strapped net lies in two rows");
+        let top = vias.iter().map(|via| via.top).max().expect("a strapped net lies in two rows");
+        let strap = Rect::new(centre - STRAP_WIDTH / 2, bottom - tech::METAL_ENDCAP_VIA, centre + STRAP_WIDTH / 2, top + tech::METAL_ENDCAP_VIA);
         cell.draw(Layer::Metal3, strap, Some(net));
     }
+}
+
+/// Draws a row with its Activ centred on `centre`, on the drawing grid.
+pub fn draw_centred(row: &Row, cell: &mut Cell, centre: Nm, bottom: Nm, diffusion_nets: &[String], gate_nets: &[String]) -> DrawnRow {
+    let mut scratch = Cell::new(&cell.name);
+    let mut drawn = row.draw(&mut scratch, Nm(0), bottom, diffusion_nets, gate_nets);
+    let offset = Nm((centre - (drawn.activ.left + drawn.activ.right) / 2).0.div_euclid(tech::GRID.0) * tech::GRID.0);
+    for shape in scratch.shapes {
+        cell.draw(shape.layer, shape.rect.shifted(offset, Nm(0)), shape.net.as_deref());
+    }
+    drawn.activ = drawn.activ.shifted(offset, Nm(0));
+    for (_, rail) in &mut drawn.rails {
+        *rail = rail.shifted(offset, Nm(0));
+    }
+    drawn
 }
 
 /// Rings the drawn rows, ties the body rail to the ring and labels every port,

@@ -16,6 +16,10 @@ pub struct Row {
     pub finger_w: Nm,
     pub l: Nm,
     pub elements: Vec<Element>,
+    /// Pairs of matched nets. The strips of both nets of a pair reach as far
+    /// as the farther of their two rails, so that each carries the same Metal1
+    /// and passes under the other's rail.
+    pub matched: Vec<(String, String)>,
 }
 
 /// Where a drawn row ended up: its Metal2 rails by net and its extent.
@@ -51,10 +55,12 @@ impl Row {
         self.finger_w < CONTACT_PAD
     }
 
-    /// Width of a contacted diffusion between two gates.
+    /// Width of a contacted diffusion between two gates. A contact pad keeps
+    /// Act.c from each gate, so that the diffusion next to the gate stays as
+    /// wide as the finger for the drain and source extension the rules name.
     pub fn inner_width(&self) -> Nm {
         if self.narrow() {
-            CONTACT_PAD + tech::POLY_ACTIV_SPACE * 2
+            CONTACT_PAD + tech::ACTIV_GATE_EXTENSION * 2
         } else {
             tech::CONT_SIZE + tech::ACTIV_CONT_POLY_SPACE * 2
         }
@@ -63,7 +69,7 @@ impl Row {
     /// Width of a contacted diffusion at an end of the Activ.
     pub fn end_width(&self) -> Nm {
         let width = if self.narrow() {
-            CONTACT_PAD + tech::POLY_ACTIV_SPACE
+            CONTACT_PAD + tech::ACTIV_GATE_EXTENSION
         } else {
             tech::ACTIV_ENCLOSE_CONT + tech::CONT_SIZE + tech::ACTIV_CONT_POLY_SPACE
         };
@@ -143,12 +149,26 @@ impl Row {
         }
 
         // METAL1 STRIPS AND VIAS
+        let via_bottom = |rail_bottom: Nm| rail_bottom + (RAIL_WIDTH - tech::VIA_SIZE) / 2;
+        let partner = |net: &str| {
+            self.matched.iter().find_map(|(a, b)| {
+                if a == net {
+                    Some(b.clone())
+                } else if b == net {
+                    Some(a.clone())
+                } else {
+                    None
+                }
+            })
+        };
         for Strip { centre, rail_bottom, net, gate } in &strips {
-            let via = Rect::new(*centre - tech::VIA_SIZE / 2, *rail_bottom + (RAIL_WIDTH - tech::VIA_SIZE) / 2, *centre - tech::VIA_SIZE / 2 + tech::VIA_SIZE, *rail_bottom + (RAIL_WIDTH - tech::VIA_SIZE) / 2 + tech::VIA_SIZE);
+            let via = Rect::new(*centre - tech::VIA_SIZE / 2, via_bottom(*rail_bottom), *centre - tech::VIA_SIZE / 2 + tech::VIA_SIZE, via_bottom(*rail_bottom) + tech::VIA_SIZE);
             let (from, to) = if *gate {
-                (gate_contact_bottom - tech::METAL1_ENDCAP_CONT, via.top + tech::METAL_ENDCAP_VIA)
+                let far = partner(net).map_or(*rail_bottom, |other| gate_rail(&other).max(*rail_bottom));
+                (gate_contact_bottom - tech::METAL1_ENDCAP_CONT, via_bottom(far) + tech::VIA_SIZE + tech::METAL_ENDCAP_VIA)
             } else {
-                (via.bottom - tech::METAL_ENDCAP_VIA, self.top_contact(activ_top) + tech::METAL1_ENDCAP_CONT)
+                let far = partner(net).map_or(*rail_bottom, |other| diffusion_rail(&other).min(*rail_bottom));
+                (via_bottom(far) - tech::METAL_ENDCAP_VIA, self.top_contact(activ_top) + tech::METAL1_ENDCAP_CONT)
             };
             cell.draw(Layer::Metal1, Rect::new(*centre - STRIP_WIDTH / 2, from, *centre - STRIP_WIDTH / 2 + STRIP_WIDTH, to), Some(net));
             cell.draw(Layer::Via1, via, Some(net));
@@ -225,7 +245,7 @@ mod tests {
     fn narrow_fingers_of_odd_width_stay_on_the_grid() {
         for width in [150, 155, 165, 205, 295] {
             let elements = vec![Element::Diffusion("S".into()), Element::Gate("G".into()), Element::Diffusion("D".into())];
-            let row = Row { device: Device::LvNmos, finger_w: Nm(width), l: tech::GATE_MIN_LENGTH, elements };
+            let row = Row { device: Device::LvNmos, finger_w: Nm(width), l: tech::GATE_MIN_LENGTH, elements, matched: Vec::new() };
             let mut cell = Cell::new("row");
             row.draw(&mut cell, Nm(0), Nm(0), &["S".into(), "D".into()], &["G".into()]);
             for shape in &cell.shapes {

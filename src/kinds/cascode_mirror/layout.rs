@@ -1,25 +1,42 @@
 use super::CascodeMirror;
-use crate::geometry::Nm;
+use crate::geometry::{Nm, Rect};
 use crate::kinds::common::Side;
-use crate::tech::BODY;
-use crate::tiler::{self, Cell, Row, ROW_GAP};
+use crate::tech::{self, Layer, BODY};
+use crate::tiler::{self, Cell, Row, Sharing, ROW_GAP};
 
 pub fn draw(description: &CascodeMirror) -> Cell {
     let mut cell = Cell::new(&description.name);
     let units = description.row();
     let net = |a: &str, b: &str, side: Side| if side == Side::A { a.to_string() } else { b.to_string() };
-
-    let mirror_elements = tiler::unit_elements(&units, description.dummies, |_| "S".to_string(), |_| "IN".to_string(), |side| net("X1", "X2", side));
-    let cascode_elements = tiler::unit_elements(&units, description.dummies, |side| net("X1", "X2", side), |_| "VC".to_string(), |side| net("IN", "OUT", side));
-
     let strings = |names: &[&str]| names.iter().map(|name| name.to_string()).collect::<Vec<String>>();
-    let mirror_row = Row { device: description.device, finger_w: description.mirror_finger_w, l: description.mirror_l, elements: mirror_elements };
-    let drawn_mirror = mirror_row.draw(&mut cell, Nm(0), Nm(0), &strings(&["S", "X1", "X2"]), &strings(&["IN", BODY]));
-    let cascode_row = Row { device: description.device, finger_w: description.cascode_finger_w, l: description.cascode_l, elements: cascode_elements };
-    let drawn_cascode = cascode_row.draw(&mut cell, Nm(0), drawn_mirror.top + ROW_GAP, &strings(&["X1", "X2", "IN", "OUT"]), &strings(&["VC", BODY]));
 
-    let rows = [drawn_mirror, drawn_cascode];
-    tiler::strap_rows(&mut cell, &rows);
+    // MIRROR ROW
+    let elements = tiler::unit_elements(&units, description.dummies, Sharing::WhereNetsAgree, |_| "S".to_string(), |_| "IN".to_string(), |side| net("X1", "X2", side));
+    let row = Row { device: description.device, finger_w: description.mirror_finger_w, l: description.mirror_l, elements, matched: Vec::new() };
+    let mirror = row.draw(&mut cell, Nm(0), Nm(0), &strings(&["S", "X1", "X2"]), &strings(&["IN", BODY]));
+
+    // CASCODE ROW
+    // Every cascode unit is an island of its own, so that the input unit and
+    // the output units see the same diffusion on both sides. The row is
+    // centred on the mirror row.
+    let elements = tiler::unit_elements(&units, description.dummies, Sharing::Never, |side| net("X1", "X2", side), |_| "VC".to_string(), |side| net("IN", "OUT", side));
+    let row = Row { device: description.device, finger_w: description.cascode_finger_w, l: description.cascode_l, elements, matched: Vec::new() };
+    let centre = (mirror.activ.left + mirror.activ.right) / 2;
+    let cascode = tiler::draw_centred(&row, &mut cell, centre, mirror.top + ROW_GAP, &strings(&["X1", "X2", "IN", "OUT"]), &strings(&["VC", BODY]));
+
+    // SOURCE RAIL FROM BOTH ENDS
+    // A Metal3 line over the source rail joins its two ends, so that the
+    // units at both ends of the row see the same source potential.
+    if let Some((_, rail)) = mirror.rails.iter().find(|(name, _)| name == "S") {
+        cell.draw(Layer::Metal3, *rail, Some("S"));
+        let centre_y = rail.bottom + rail.height() / 2;
+        for x in [rail.left + tech::METAL_ENDCAP_VIA + tech::VIA_SIZE / 2, rail.right - tech::METAL_ENDCAP_VIA - tech::VIA_SIZE / 2] {
+            cell.draw(Layer::Via2, Rect::centred(x, centre_y, tech::VIA_SIZE, tech::VIA_SIZE), Some("S"));
+        }
+    }
+
+    let rows = [mirror, cascode];
+    tiler::strap_rows(&mut cell, &rows, &["X1", "X2", "IN"], &[]);
     tiler::finish(&mut cell, description.device.guard(), &rows, &["IN", "OUT", "VC", "S"]);
     cell
 }

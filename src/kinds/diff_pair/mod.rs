@@ -59,13 +59,15 @@ impl Kind for DiffPair {
         common::guard_for(keys.guard, keys.device)?;
         let fingers = count("fingers", keys.fingers, 2, 64)?;
 
-        // Units are two fingers around a shared drain; common centroid puts half of
-        // each side's units in each row.
-        let (step, rule) = match keys.pattern {
-            Pattern::Interdigitated => (2, "interdigitated units are two fingers around one drain, so fingers is even"),
-            Pattern::CommonCentroid => (4, "common centroid needs an even unit count in each of two rows, so fingers is a multiple of 4"),
+        // Units are two fingers around a shared drain. Both patterns need an
+        // even unit count a side: the interdigitated row is mirrored about its
+        // middle, and the common centroid puts half of each side's units in
+        // each of two rows.
+        let rule = match keys.pattern {
+            Pattern::Interdigitated => "a mirrored interdigitation (ABAB BABA) needs an even unit count of two fingers a side, so fingers is a multiple of 4",
+            Pattern::CommonCentroid => "common centroid needs an even unit count in each of two rows, so fingers is a multiple of 4",
         };
-        if fingers % step != 0 {
+        if fingers % 4 != 0 {
             return Err(Error::value("fingers", fingers, format!("cannot be centred: {rule}")));
         }
         Ok(DiffPair {
@@ -121,7 +123,10 @@ impl DiffPair {
         let units = (self.fingers / 2) as usize;
         match self.pattern {
             Pattern::Interdigitated => {
-                let row = (0..2 * units).map(|i| if i % 2 == 0 { Side::A } else { Side::B }).collect();
+                // ABAB then its mirror image BABA, so that both sides share
+                // one centroid.
+                let half: Vec<Side> = (0..units).map(|i| if i % 2 == 0 { Side::A } else { Side::B }).collect();
+                let row = half.iter().chain(half.iter().rev()).copied().collect();
                 vec![row]
             }
             Pattern::CommonCentroid => {

@@ -16,13 +16,20 @@ pub fn draw(description: &Mos) -> Cell {
         elements.push(Element::Gate(gate.clone()));
         elements.push(Element::Diffusion(if finger % 2 == 0 { drain.clone() } else { source.clone() }));
     }
-    let last = if description.fingers % 2 == 1 { drain.clone() } else { source.clone() };
+
+    // An odd finger count ends on the drain. The dummies there stand on an
+    // island of their own with both sides on the source, so that no dummy
+    // loads the drain.
+    if description.fingers % 2 == 1 && description.dummies > 0 {
+        elements.push(Element::Break);
+        elements.push(Element::Diffusion(source.clone()));
+    }
     for _ in 0..description.dummies {
         elements.push(Element::Gate(BODY.into()));
-        elements.push(Element::Diffusion(last.clone()));
+        elements.push(Element::Diffusion(source.clone()));
     }
 
-    let row = Row { device: description.device, finger_w: description.finger_w, l: description.l, elements };
+    let row = Row { device: description.device, finger_w: description.finger_w, l: description.l, elements, matched: Vec::new() };
     let mut gate_nets = vec![gate];
     if description.dummies > 0 {
         gate_nets.push(BODY.into());

@@ -5,12 +5,12 @@ use crate::tiler::row::{half_on_grid, RAIL_PITCH, RAIL_WIDTH, STRIP_WIDTH};
 use crate::tiler::{self, guard, Cell, RING_CLEARANCE};
 
 /// Space between neighbouring units and their head bars.
-const UNIT_SPACE: Nm = Nm(300);
+pub(super) const UNIT_SPACE: Nm = Nm(300);
 const RAIL_CLEARANCE: Nm = Nm(500);
 /// Shortest tap rail, well over the area of Mn.d.
 const MIN_RAIL_LENGTH: Nm = Nm(1000);
 /// Height of the Metal1 over each head. The bars are wide lines under M1.e.
-const HEAD_BAR_HEIGHT: Nm = Nm(1000);
+pub(super) const HEAD_BAR_HEIGHT: Nm = Nm(1000);
 
 // SPACES CHECKED AT BUILD
 const _: () = {

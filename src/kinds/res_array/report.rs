@@ -1,3 +1,4 @@
+use super::layout::{HEAD_BAR_HEIGHT, UNIT_SPACE};
 use super::ResArray;
 use crate::geometry::Nm;
 use crate::netlist::line;
@@ -7,6 +8,10 @@ use crate::Error;
 /// Largest error of a tap ratio against its target, and of a step against the
 /// geometric step, as a fraction (plan review R4).
 pub const TRIM_TOLERANCE: f64 = 0.01;
+
+/// Largest share of the two heads in a unit's resistance, so that the heads'
+/// own temperature coefficient and spread do not set the string's.
+pub const HEADS_LIMIT: f64 = 0.05;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Tap {
@@ -22,6 +27,10 @@ pub struct Tap {
 #[derive(Debug, Clone, PartialEq)]
 pub struct ResFigures {
     pub unit_ohm: f64,
+    /// The Metal1 head bar between two neighbouring positions.
+    pub link_ohm: f64,
+    /// The two heads' share of a unit's resistance.
+    pub heads_fraction: f64,
     pub nominal_ohm: f64,
     pub step: f64,
     pub taps: Vec<Tap>,
@@ -35,23 +44,40 @@ pub fn unit_ohm(w: Nm, l: Nm) -> f64 {
     body + heads
 }
 
-/// Resistance of every tap from A, counting units only. The Metal1 between
-/// heads is left out.
+/// The two heads' share of a unit's resistance.
+pub fn heads_fraction(w: Nm, l: Nm) -> f64 {
+    2.0 * tech::RPPD_HEAD_OHM_UM / w.um() / unit_ohm(w, l)
+}
+
+/// The Metal1 head bar that joins two neighbouring positions, in ohm. The
+/// current crosses it from the middle of one position's units to the middle
+/// of the next, a unit pitch for each parallel unit, over the bar's height.
+pub fn link_ohm(description: &ResArray) -> f64 {
+    let run = (description.unit_w + UNIT_SPACE).um() * description.parallel as f64;
+    tech::METAL1_SHEET_OHM * run / HEAD_BAR_HEIGHT.um()
+}
+
+/// Resistance of every tap from A: its positions and the head bars between
+/// them. The bars at A and at the tap, from which the current leaves on a
+/// strip in the bar's middle, are left out, and so are the rails.
 pub fn figures(description: &ResArray) -> ResFigures {
     let unit = unit_ohm(description.unit_w, description.unit_l);
+    let link = link_ohm(description);
     let position = unit / description.parallel as f64;
-    let nominal = description.nominal_units() * position;
+    let string = |positions: f64| positions * position + (positions - 1.0).max(0.0) * link;
+    let nominal = string(description.nominal_units());
     let taps = description
         .tap_ports()
         .into_iter()
         .zip(description.tap_units())
         .zip(description.targets())
         .map(|((port, units), target)| {
-            let ohm = units as f64 * position;
+            let ohm = string(units as f64);
             Tap { port, units, ohm, ratio: ohm / nominal, target }
         })
         .collect();
-    ResFigures { unit_ohm: unit, nominal_ohm: nominal, step: description.step(), taps }
+    let heads_fraction = heads_fraction(description.unit_w, description.unit_l);
+    ResFigures { unit_ohm: unit, link_ohm: link, heads_fraction, nominal_ohm: nominal, step: description.step(), taps }
 }
 
 // TRIM RANGE
@@ -116,6 +142,8 @@ pub fn lines(description: &ResArray) -> String {
     let figures = figures(description);
     let mut text = String::new();
     line(&mut text, format!("unit_ohm = {:.3}", figures.unit_ohm));
+    line(&mut text, format!("heads_pct = {:.2}", figures.heads_fraction * 100.0));
+    line(&mut text, format!("link_ohm = {:.4}", figures.link_ohm));
     line(&mut text, format!("nominal_ohm = {:.1}", figures.nominal_ohm));
     for tap in &figures.taps {
         let name = tap.port.to_lowercase();

@@ -1,9 +1,9 @@
-name = "pair_two_fingers"
+name = "pair_four_fingers"
 kind = "diff_pair"
 device = "sg13_lv_nmos"
 finger_w = 2.0
 l = 1.0
-fingers = 2
+fingers = 4
 pattern = "interdigitated"
 sources = "split"
 dummies = 1

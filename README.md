@@ -31,7 +31,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `pmos_unit` | `mos` | `sg13_lv_pmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, n-well ring |
 | `nmos_min` | `mos` | `sg13_lv_nmos`, 2 fingers of 0.155 um by 0.13 um, the smallest size on an odd grid step, with contact pads |
 | `pmos_min` | `mos` | `sg13_lv_pmos`, 3 fingers of 0.155 um by 0.13 um, two dummies at each end |
-| `pair_interdigitated` | `diff_pair` | NMOS, ABAB units, common source, 4 fingers of 2 um by 0.5 um a side |
+| `pair_interdigitated` | `diff_pair` | NMOS, ABBA units in one row, common source, 4 fingers of 2 um by 0.5 um a side |
 | `pair_common_centroid` | `diff_pair` | NMOS, ABBA over BAAB, split sources, 8 fingers of 2 um by 1 um a side (the filter's input pair) |
 | `mirror_nmos` | `cascode_mirror` | NMOS, 1:4, mirror fingers of 2 um by 2 um, cascode fingers of 2 um by 1 um, output units on both sides of the input (the filter's tail sources) |
 | `mirror_pmos` | `cascode_mirror` | PMOS, 1:2, mirror fingers of 4 um by 2 um, cascode fingers of 4 um by 1 um (the filter's load sources) |

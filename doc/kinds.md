@@ -48,9 +48,9 @@ One transistor of one or more fingers in a row, with any dummy fingers at both e
 
 ### Layout
 
-A row of fingers has its source and drain rails on Metal2 below the Activ and its gate rails on Metal2 above it. The diffusions alternate S and D, starting with S. Each diffusion has a column of contacts under a Metal1 strip that drops a Via1 on its rail. The dummy gates have a rail of their own on B, which is tied to the ring.
+A row of fingers has its source and drain rails on Metal2 below the Activ and its gate rails on Metal2 above it. The diffusions alternate S and D, starting with S. Each diffusion has a column of contacts under a Metal1 strip that drops a Via1 on its rail. The dummy gates have a rail of their own on B, which is tied to the ring. A dummy's diffusions are on the source, never on the drain. An odd finger count ends on the drain, so the Activ is broken after it and the dummies at that end stand on an island of their own.
 
-Fingers narrower than a contact pad get a contact pad of Activ. A finger width that is an odd multiple of the grid has its middle off the grid, so the pads sit on the grid point just below it (`nmos_min` and `pmos_min` are drawn at that size).
+Fingers narrower than a contact pad (0.30 um) get a contact pad of Activ. The pad keeps Act.c (0.23 um, the drain and source extension of "SG13G2 Open Source Layout Rules", section 5.5) from each gate, so that the diffusion next to the gate is as wide as the finger for that length. A finger width that is an odd multiple of the grid has its middle off the grid, so the pads sit on the grid point just below it (`nmos_min` and `pmos_min` are drawn at that size).
 
 The `diff_pair` and `cascode_mirror` kinds draw their rows in the same way.
 
@@ -71,13 +71,13 @@ Two matched transistors A and B, built from units of two fingers around one drai
 | `device` | transistor model | | `sg13_lv_nmos` or `sg13_lv_pmos` |
 | `finger_w` | width of one finger | um | 0.15 (Act.a) to 10 |
 | `l` | gate length | um | 0.13 (Gat.a1) to 10 |
-| `fingers` | working fingers of each side | | 2 to 64, even for `interdigitated`, a multiple of 4 for `common_centroid` |
+| `fingers` | working fingers of each side | | 4 to 64, a multiple of 4 for both patterns |
 | `pattern` | placement of the units | | `interdigitated` or `common_centroid` |
 | `sources` | one source net, or a source net for each side | | `common` or `split` |
 | `dummies` | dummy fingers at each row end | | 1 to 4 |
 | `guard` | ring | | `substrate` for `sg13_lv_nmos`, `nwell` for `sg13_lv_pmos` |
 
-A finger count that cannot be centred is refused.
+A finger count that cannot be centred is refused. Both patterns need an even number of two-finger units a side, so fingers is a multiple of 4: 4, 8, 12 and so on up to 64.
 
 ### Ports
 
@@ -96,7 +96,9 @@ With `sources = "common"` the ports are DA DB GA GB S B. With `sources = "split"
 
 ### Layout
 
-An interdigitated pair is one row of alternating units, ABAB. A common-centroid pair has two rows, ABBA repeated in the bottom row and its complement BAAB above it, so that both sides share one centroid in x and in y. The two rows are joined net by net with Metal3 straps to the left of the rows, a column for each net.
+An interdigitated pair is one row, alternating units mirrored about the row's middle: ABBA for two units a side, ABAB BABA for four. A common-centroid pair has two rows, ABBA repeated in the bottom row and its complement BAAB above it. Either way both sides share one centroid in x and in y.
+
+Every A net and its B net carry the same metal on every layer and the same via count. The rails lie in the order SA, SB, DA, DB (or S, DA, DB) below the Activ and GA, GB, B above it. The Metal1 strips of both nets of a matched pair reach as far as the farther of their two rails, so each strip of an A net has the length of the strips of its B net and passes under the other net's rail. The two rows of a common-centroid pair are joined net by net with Metal3 straps, the A nets to the left of the rows and the B nets to the right, each pair at the same distance. A common source gets a strap on both sides.
 
 Neighbouring units share their source diffusion where their source nets agree. With split sources the Activ is broken at every boundary between an A unit and a B unit, so the two sources never share a diffusion, and each side has its own Metal2 source rail.
 
@@ -135,7 +137,7 @@ A cascoded current mirror of ratio 1:`ratio`, with a mirror row and a cascode ro
 
 ### Layout
 
-The mirror row sits below the cascode row. Each unit is two fingers around one drain. An even ratio takes one input unit and an odd ratio two, and each input unit has `ratio` output units. The output units sit in equal numbers on both sides of the input units in each row, so both share one centroid. The nodes between the mirror and the cascode devices are internal, and the rails of nets in both rows are joined with Metal3 straps as in a common-centroid pair.
+The mirror row sits below the cascode row, and both rows are centred on one vertical line. Each unit is two fingers around one drain. An even ratio takes one input unit and an odd ratio two, and each input unit has `ratio` output units. The output units sit in equal numbers on both sides of the input units in each row, so both share one centroid. In the cascode row every unit is an island of Activ of its own, so that each sees a break or a dummy on both sides. The source rail of the mirror row is doubled on Metal3 and joined to it at both ends, so that it is fed from both ends. The nodes between the mirror and the cascode devices are internal, and the rails of nets in both rows are joined with Metal3 straps to the left of the rows.
 
 ### Report
 
@@ -193,11 +195,13 @@ Dummies sit at both ends. They stay in the netlist with both heads and the body 
 
 ### Report
 
-The unit's resistance is worked out from the target sheet resistance, line width delta and metal-to-body resistance of each head in "SG13G2 Open Source Process Specification", section 2.8. The Metal1 between heads and the rails are left out. Each tap gets four lines, `t0_units` to `t0_target` for T0 and so on.
+The unit's resistance is worked out from the target sheet resistance, line width delta and metal-to-body resistance of each head in "SG13G2 Open Source Process Specification", section 2.8. A tap's resistance adds the Metal1 head bars between its positions. A bar's resistance is the Metal1 sheet resistance (0.110 ohm per square, the typical figure of the kit's Magic extraction rules) over the run from the middle of one position's units to the middle of the next, one unit pitch for each parallel unit, and the bar's height of 1 um. The bars at A and at the tap, from which the current leaves in the middle, and the Metal2 rails are left out. For `res_trim` a bar is 0.363 ohm, 0.5 % of a unit. Each tap gets four lines, `t0_units` to `t0_target` for T0 and so on.
 
 | line | value | unit |
 |---|---|---|
 | `unit_ohm` | resistance of one unit | ohm |
+| `heads_pct` | the two heads' share of a unit | % |
+| `link_ohm` | the Metal1 head bar between two positions | ohm |
 | `nominal_ohm` | the nominal value, series / tap_high positions | ohm |
 | `tK_units` | positions from A to tap K | |
 | `tK_ohm` | R(A to TK) | ohm |
@@ -207,6 +211,14 @@ The unit's resistance is worked out from the target sheet resistance, line width
 | `worst_ratio_tap` | the tap with that error | |
 | `worst_step_error_pct` | the largest error of a step against the geometric step | % |
 | `worst_step_taps` | the two taps of that step | |
+
+### Heads and drift
+
+The heads of a `res_trim` unit are 32.71 % of its 71.34 ohm. We hold them to at most 5 %, so that the heads' own temperature coefficient does not set the string's, and `res_trim` misses that. It is listed in `signoff/pending` as `miss:res_trim_heads`, and `tests/res_array.rs` holds the row to the figure.
+
+The heads' share is 70 / (260 l w / (w + 0.006) + 70) with l and w in um, so 5 % needs a unit at least 5.13 um long at any width. Such a unit is at least (260 x 5.13 + 70) / w ohm, 70 ohm at the tiler's widest unit of 20 um. The taps stay within 1 % of their targets only with about 67 positions, and a 3.83 kohm nominal value then leaves 71 ohm for each. So a string that meets both is a row of 67 units 20 um wide and over 5 um long, about 1400 um by 12 um, against 230 um by 10.5 um today. Narrower units would raise the unit's resistance and leave too few positions for the taps. We keep the present unit until the filter's area budget shows which of the two to give up.
+
+From 27 to 125 C at tt, R(A to T7) of `res_trim` moves from 4773.2 to 4693.5 ohm in ngspice, a drift of -1.67 %. The plan's fc budget assumed +1.9 %. The run is `drift_from_27_to_125_c` in `tests/res_simulation.rs` (`cargo test --release --test res_simulation -- --nocapture`), which holds the drift to that figure within 0.1 %.
 
 ## cap_array
 
