@@ -7,7 +7,7 @@ LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors fixtures check test rules rules-test signoff clean
+.PHONY: all views study inductors fixtures check test rules rules-test matching matching-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
@@ -57,10 +57,17 @@ rules: views
 rules-test:
 	$(PYTHON_EXE) tests/rules_test.py
 
+# Each GDS is judged against the description of the same name in cells.
+matching: views
+	$(PYTHON_EXE) scripts/matching.py --cells cells build/gds/*.gds
+
+matching-test:
+	$(PYTHON_EXE) tests/matching_test.py
+
 signoff: views
 	signoff run signoff/piploom.toml
 
-check: test rules rules-test
+check: test rules rules-test matching matching-test
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,0 +1,2 @@
+name = "cap_centred"
+kind = "cap_array"

@@ -1,0 +1,2 @@
+name = "cap_shifted"
+kind = "cap_array"

@@ -1,0 +1,3 @@
+name = "garbage"
+kind = "diff_pair"
+sources = "common"

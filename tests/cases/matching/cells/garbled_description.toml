@@ -1,0 +1,3 @@
+name = "garbled_description"
+kind = diff_pair
+sources = "common

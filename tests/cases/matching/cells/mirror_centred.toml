@@ -1,0 +1,2 @@
+name = "mirror_centred"
+kind = "cascode_mirror"

@@ -1,0 +1,2 @@
+name = "mirror_offset_at_grid"
+kind = "cascode_mirror"

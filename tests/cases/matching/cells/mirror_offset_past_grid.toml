@@ -1,0 +1,2 @@
+name = "mirror_offset_past_grid"
+kind = "cascode_mirror"

@@ -1,0 +1,2 @@
+name = "mirror_worst_first"
+kind = "cascode_mirror"

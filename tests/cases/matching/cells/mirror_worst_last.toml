@@ -1,0 +1,2 @@
+name = "mirror_worst_last"
+kind = "cascode_mirror"

@@ -1,0 +1,3 @@
+name = "missing_gds"
+kind = "diff_pair"
+sources = "common"

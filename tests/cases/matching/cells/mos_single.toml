@@ -1,0 +1,2 @@
+name = "mos_single"
+kind = "mos"

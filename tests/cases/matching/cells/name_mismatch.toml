@@ -1,0 +1,3 @@
+name = "pair_other"
+kind = "diff_pair"
+sources = "common"

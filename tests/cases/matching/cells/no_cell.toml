@@ -1,0 +1,3 @@
+name = "no_cell"
+kind = "diff_pair"
+sources = "common"

@@ -1,0 +1,3 @@
+name = "pair_abab"
+kind = "diff_pair"
+sources = "common"

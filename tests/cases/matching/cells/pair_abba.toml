@@ -1,0 +1,3 @@
+name = "pair_abba"
+kind = "diff_pair"
+sources = "common"

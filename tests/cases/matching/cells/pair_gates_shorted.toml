@@ -1,0 +1,3 @@
+name = "pair_gates_shorted"
+kind = "diff_pair"
+sources = "common"

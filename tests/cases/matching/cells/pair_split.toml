@@ -1,0 +1,3 @@
+name = "pair_split"
+kind = "diff_pair"
+sources = "split"

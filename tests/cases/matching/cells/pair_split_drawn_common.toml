@@ -1,0 +1,3 @@
+name = "pair_split_drawn_common"
+kind = "diff_pair"
+sources = "split"

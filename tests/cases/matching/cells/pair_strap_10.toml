@@ -1,0 +1,3 @@
+name = "pair_strap_10"
+kind = "diff_pair"
+sources = "common"

@@ -1,0 +1,3 @@
+name = "pair_strap_4"
+kind = "diff_pair"
+sources = "common"

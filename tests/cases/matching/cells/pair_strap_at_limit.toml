@@ -1,0 +1,3 @@
+name = "pair_strap_at_limit"
+kind = "diff_pair"
+sources = "common"

@@ -1,0 +1,3 @@
+name = "pair_strap_past_limit"
+kind = "diff_pair"
+sources = "common"

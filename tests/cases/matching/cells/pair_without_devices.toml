@@ -1,0 +1,3 @@
+name = "pair_without_devices"
+kind = "diff_pair"
+sources = "common"

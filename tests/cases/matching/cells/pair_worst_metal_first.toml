@@ -1,0 +1,3 @@
+name = "pair_worst_metal_first"
+kind = "diff_pair"
+sources = "split"

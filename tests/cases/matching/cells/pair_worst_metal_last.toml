@@ -1,0 +1,3 @@
+name = "pair_worst_metal_last"
+kind = "diff_pair"
+sources = "split"

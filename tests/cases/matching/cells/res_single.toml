@@ -1,0 +1,2 @@
+name = "res_single"
+kind = "res_array"

@@ -1,0 +1,3 @@
+name = "truncated"
+kind = "diff_pair"
+sources = "common"

@@ -1,0 +1,3 @@
+name = "two_top_cells"
+kind = "diff_pair"
+sources = "common"
