@@ -404,3 +404,29 @@ fn heads_of_res_trim_are_held_to_the_pending_list() {
         assert!(row.is_none(), "the heads are within the limit and signoff/pending still lists {row:?}");
     }
 }
+
+/// The three attempts at a unit whose heads are at most 5 %, each of which
+/// gives up something the string needs: its width, its nominal value or its
+/// taps (doc/kinds.md, "Heads and drift").
+#[test]
+fn each_attempt_at_short_heads_gives_up_width_value_or_taps() {
+    let attempt = |name: &str| support::root().join(format!("tests/cases/res_heads/attempt_{name}.toml"));
+    let load = |name: &str| match kinds::load(&attempt(name)) {
+        Ok(Description::ResArray(d)) => d,
+        other => panic!("{name}: {other:?}"),
+    };
+
+    // 20 um by 5.2 um: heads 4.92 %, but the string is 1403 um wide.
+    let wide = load("wide");
+    assert!(heads_fraction(wide.unit_w, wide.unit_l) <= HEADS_LIMIT);
+    assert!(Description::ResArray(wide.clone()).layout().bounding_box().unwrap().width().um() > 1400.0);
+
+    // 3 um by 5.2 um with 67 positions: heads 4.93 %, but 25.4 kohm nominal.
+    let long = load("long");
+    assert!(heads_fraction(long.unit_w, long.unit_l) <= HEADS_LIMIT);
+    assert!(figures(&long).nominal_ohm > 25_000.0);
+
+    // The same unit with the 10 positions of 3.83 kohm: the taps collide.
+    let message = kinds::load(&attempt("short")).unwrap_err().to_string();
+    assert!(message.contains("T1 and T2 both sit after 7 units of series = 10"), "{message}");
+}

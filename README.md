@@ -25,20 +25,20 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 
 ## Cells
 
-| cell | kind | devices |
-|---|---|---|
-| `nmos_unit` | `mos` | `sg13_lv_nmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, substrate ring |
-| `pmos_unit` | `mos` | `sg13_lv_pmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, n-well ring |
-| `nmos_min` | `mos` | `sg13_lv_nmos`, 2 fingers of 0.155 um by 0.13 um, the smallest size on an odd grid step, with contact pads |
-| `pmos_min` | `mos` | `sg13_lv_pmos`, 3 fingers of 0.155 um by 0.13 um, two dummies at each end |
-| `pair_interdigitated` | `diff_pair` | NMOS, ABBA units in one row, common source, 4 fingers of 2 um by 0.5 um a side |
-| `pair_common_centroid` | `diff_pair` | NMOS, ABBA over BAAB, split sources, 8 fingers of 2 um by 1 um a side (the filter's input pair) |
-| `mirror_nmos` | `cascode_mirror` | NMOS, 1:4, mirror fingers of 2 um by 2 um, cascode fingers of 2 um by 1 um, output units on both sides of the input (the filter's tail sources) |
-| `mirror_pmos` | `cascode_mirror` | PMOS, 1:2, mirror fingers of 4 um by 2 um, cascode fingers of 4 um by 1 um (the filter's load sources) |
-| `res_trim` | `res_array` | `rppd`, 67 units of 3 um by 0.555 um in series, 8 taps, one dummy at each end (the trimmed Ra and Rdeg) |
-| `cap_c1c2` | `cap_array` | `cap_cmim`, 24 units of 11.13 um by 11.13 um in 6 columns and 4 rows, one ring of dummies, C1 = 3.00 pF and C2 = 1.50 pF floating (the filter's integrating capacitors) |
+| cell | kind | devices | size (um) |
+|---|---|---|---|
+| `nmos_unit` | `mos` | `sg13_lv_nmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, substrate ring | 7.44 by 6.97 |
+| `pmos_unit` | `mos` | `sg13_lv_pmos`, 4 fingers of 2 um by 0.5 um, one dummy at each end, n-well ring | 8.46 by 7.39 |
+| `nmos_min` | `mos` | `sg13_lv_nmos`, 2 fingers of 0.155 um by 0.13 um, the smallest size on an odd grid step, with contact pads | 5.72 by 5.20 |
+| `pmos_min` | `mos` | `sg13_lv_pmos`, 3 fingers of 0.155 um by 0.13 um, two dummies at each end | 9.92 by 5.62 |
+| `pair_interdigitated` | `diff_pair` | NMOS, ABBA units in one row, common source, 4 fingers of 2 um by 0.5 um a side | 10.96 by 8.17 |
+| `pair_common_centroid` | `diff_pair` | NMOS, ABBA over BAAB, split sources, 8 fingers of 2 um by 1 um a side (the filter's input pair) | 20.88 by 16.28 |
+| `mirror_nmos` | `cascode_mirror` | NMOS, 1:4, mirror fingers of 2 um by 2 um, cascode fingers of 2 um by 1 um, output units on both sides of the input (the filter's tail sources) | 32.67 by 14.48 |
+| `mirror_pmos` | `cascode_mirror` | PMOS, 1:2, mirror fingers of 4 um by 2 um, cascode fingers of 4 um by 1 um (the filter's load sources) | 23.87 by 18.90 |
+| `res_trim` | `res_array` | `rppd`, 67 units of 3 um by 0.555 um in series, 8 taps, one dummy at each end (the trimmed Ra and Rdeg) | 229.66 by 10.52 |
+| `cap_c1c2` | `cap_array` | `cap_cmim`, 24 units of 11.13 um by 11.13 um in 6 columns and 4 rows, one ring of dummies, C1 = 3.00 pF and C2 = 1.50 pF floating (the filter's integrating capacitors) | 130.21 by 100.14 |
 
-Every cell sits in its guard ring, and every port is labelled on metal in the top cell.
+Every cell sits in its guard ring, and every port is labelled on metal in the top cell. The size is the width by the height that `piploom report` prints.
 
 ## Descriptions
 

@@ -216,7 +216,16 @@ The unit's resistance is worked out from the target sheet resistance, line width
 
 The heads of a `res_trim` unit are 32.71 % of its 71.34 ohm. We hold them to at most 5 %, so that the heads' own temperature coefficient does not set the string's, and `res_trim` misses that. It is listed in `signoff/pending` as `miss:res_trim_heads`, and `tests/res_array.rs` holds the row to the figure.
 
-The heads' share is 70 / (260 l w / (w + 0.006) + 70) with l and w in um, so 5 % needs a unit at least 5.13 um long at any width. Such a unit is at least (260 x 5.13 + 70) / w ohm, 70 ohm at the tiler's widest unit of 20 um. The taps stay within 1 % of their targets only with about 67 positions, and a 3.83 kohm nominal value then leaves 71 ohm for each. So a string that meets both is a row of 67 units 20 um wide and over 5 um long, about 1400 um by 12 um, against 230 um by 10.5 um today. Narrower units would raise the unit's resistance and leave too few positions for the taps. We keep the present unit until the filter's area budget shows which of the two to give up.
+The heads' share is 70 / (260 l w / (w + 0.006) + 70) with l and w in um, so 5 % needs a unit at least 5.13 um long at any width. Such a unit is at least (260 x 5.13 + 70) / w ohm, 70 ohm at the tiler's widest unit of 20 um. The taps stay within 1 % of their targets only with about 67 positions, and a 3.83 kohm nominal value then leaves 71 ohm for each. Narrower units raise the unit's resistance and leave too few positions for the taps. We tried three units of 5.2 um, each described in `tests/cases/res_heads/` and run through `piploom report`, and each gives up one thing the string needs.
+
+| attempt | unit | series | heads | nominal | worst tap error | cell | gives up |
+|---|---|---|---|---|---|---|---|
+| today | 3 um by 0.555 um | 67 | 32.71 % | 3842.8 ohm | 0.649 % | 229.7 um by 10.5 um | the heads |
+| wide | 20 um by 5.2 um | 67 | 4.92 % | 3927.3 ohm | 0.641 % | 1402.7 um by 15.2 um | the area, 71 % of the specification's 30000 um2 for one string |
+| long | 3 um by 5.2 um | 67 | 4.93 % | 25377 ohm | 0.650 % | 229.7 um by 15.2 um | the nominal value of Ra and Rdeg |
+| short | 3 um by 5.2 um | 10 | | | | refused | the taps, T1 and T2 fall on one position |
+
+`each_attempt_at_short_heads_gives_up_width_value_or_taps` in `tests/res_array.rs` holds these figures. We keep the present unit, whose heads stay a listed miss, until the filter's area budget shows which of the three to give up.
 
 From 27 to 125 C at tt, R(A to T7) of `res_trim` moves from 4773.2 to 4693.5 ohm in ngspice, a drift of -1.67 %. The plan's fc budget assumed +1.9 %. The run is `drift_from_27_to_125_c` in `tests/res_simulation.rs` (`cargo test --release --test res_simulation -- --nocapture`), which holds the drift to that figure within 0.1 %.
 
