@@ -1,15 +1,11 @@
-use std::path::Path;
-
 use piploom::geometry::Rect;
 use piploom::kinds::cap_array::{report, CapArray};
-use piploom::kinds::{self, common, Description};
+use piploom::kinds::{common, Description};
 use piploom::tech::Layer;
 use piploom::tiler::Cell;
 
-fn load(name: &str) -> Description {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells").join(format!("{name}.toml"));
-    kinds::load(&path).unwrap_or_else(|e| panic!("{e}"))
-}
+mod support;
+use support::{cell as load, load_case as case};
 
 // GATE AREA AGAINST HAND CALCULATION
 #[test]
@@ -204,11 +200,6 @@ fn cap(description: &Description) -> &CapArray {
         Description::CapArray(cap) => cap,
         other => panic!("not a cap array: {other:?}"),
     }
-}
-
-fn case(name: &str) -> Description {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/describe").join(format!("{name}.toml"));
-    kinds::load(&path).unwrap_or_else(|e| panic!("{e}"))
 }
 
 #[test]

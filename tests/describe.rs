@@ -7,7 +7,7 @@ use piploom::kinds::diff_pair::Pattern;
 use piploom::kinds::{self, Description};
 
 mod support;
-use support::{case, refusal};
+use support::{case, load_case as load, refusal};
 
 // CASES
 const REFUSED: &[&str] = &[
@@ -42,11 +42,6 @@ const REFUSED: &[&str] = &[
     "mirror_ratio_zero",
     "res_series_zero",
 ];
-
-fn load(name: &str) -> Description {
-    let path = case(name);
-    kinds::load(&path).unwrap_or_else(|e| panic!("{} was refused: {e}", path.display()))
-}
 
 // KEYS
 #[test]

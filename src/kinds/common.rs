@@ -106,6 +106,11 @@ pub fn gate_area_um2(cell: &Cell) -> f64 {
     area
 }
 
+/// The report line of a kind whose figure is its working gate area.
+pub fn gate_area_report(cell: &Cell) -> String {
+    format!("gate_area_um2 = {:.4}\n", gate_area_um2(cell))
+}
+
 fn intersection(a: &Rect, b: &Rect) -> Option<Rect> {
     let left = a.left.max(b.left);
     let right = a.right.min(b.right);

@@ -68,18 +68,19 @@ pub fn unit_elements<Unit: Copy>(
 /// strap beside the rows. The columns count outward from the rows, `left` on
 /// the left and `right` on the right, so that a pair of matched nets given at
 /// the same place in both lists gets straps of the same length at the same
-/// distance. The body needs none, because each row ties its body rail to the
-/// ring.
+/// distance. A single row needs no straps. The body needs none either,
+/// because each row ties its body rail to the ring.
 pub fn strap_rows(cell: &mut Cell, rows: &[DrawnRow], left: &[&str], right: &[&str]) {
+    if rows.len() < 2 {
+        return;
+    }
     let low = rows.iter().map(|row| row.activ.left).min().unwrap_or(Nm(0));
     let high = rows.iter().map(|row| row.activ.right).max().unwrap_or(Nm(0));
     let columns = left.iter().enumerate().map(|(index, net)| (*net, low - STRAP_PITCH * (index as i64 + 1), true));
     let columns = columns.chain(right.iter().enumerate().map(|(index, net)| (*net, high + STRAP_PITCH * (index as i64 + 1), false)));
     for (net, centre, on_left) in columns {
         let rails: Vec<&Rect> = rows.iter().flat_map(|row| row.rails.iter()).filter(|(name, _)| name == net).map(|(_, rail)| rail).collect();
-        if net == BODY || rails.len() < 2 {
-            continue;
-        }
+        assert!(net != BODY && rails.len() >= 2, "the caller straps only nets other than the body that lie in two rows, not {net}");
         let mut vias = Vec::new();
         for rail in rails {
             let via = Rect::centred(centre, rail.bottom + rail.height() / 2, tech::VIA_SIZE, tech::VIA_SIZE);

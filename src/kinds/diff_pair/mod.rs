@@ -103,7 +103,7 @@ impl Kind for DiffPair {
     }
 
     fn report(&self, cell: &Cell) -> String {
-        format!("gate_area_um2 = {:.4}\n", common::gate_area_um2(cell))
+        common::gate_area_report(cell)
     }
 }
 

@@ -66,6 +66,6 @@ impl Kind for Mos {
     }
 
     fn report(&self, cell: &Cell) -> String {
-        format!("gate_area_um2 = {:.4}\n", common::gate_area_um2(cell))
+        common::gate_area_report(cell)
     }
 }
