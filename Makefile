@@ -1,13 +1,14 @@
 CARGO ?= cargo
 PYTHON_EXE ?= python3
 PIPLOOM := target/release/piploom
-CELLS := $(notdir $(basename $(wildcard cells/*.toml)))
+DESCRIPTIONS := $(wildcard cells/*.toml)
+CELLS := $(notdir $(basename $(DESCRIPTIONS)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors fixtures check test rules rules-test matching matching-test signoff clean
+.PHONY: all views study inductors fixtures check test rules rules-test matching matching-test tables-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
@@ -18,14 +19,16 @@ $(PIPLOOM): $(SOURCES)
 	$(CARGO) build --release
 	@touch $@
 
-build/gds/%.gds: cells/%.toml $(PIPLOOM)
-	$(PIPLOOM) layout $< build/gds
+# One process writes each view of the whole library. It refuses a description
+# whose file is not named after its cell, so no two can share a cell's files.
+$(GDS) &: $(DESCRIPTIONS) $(PIPLOOM)
+	$(PIPLOOM) layout $(DESCRIPTIONS) build/gds
 
-build/lef/%.lef: cells/%.toml $(PIPLOOM)
-	$(PIPLOOM) lef $< build/lef
+$(LEF) &: $(DESCRIPTIONS) $(PIPLOOM)
+	$(PIPLOOM) lef $(DESCRIPTIONS) build/lef
 
-build/spice/%.spice: cells/%.toml $(PIPLOOM)
-	$(PIPLOOM) netlist $< build/spice
+$(SPICE) &: $(DESCRIPTIONS) $(PIPLOOM)
+	$(PIPLOOM) netlist $(DESCRIPTIONS) build/spice
 
 # INDUCTOR STUDY
 TABLES := tests/fixtures/inductor_table1.csv tests/fixtures/inductor_table2.csv
@@ -64,10 +67,13 @@ matching: views
 matching-test:
 	$(PYTHON_EXE) tests/matching_test.py
 
+tables-test:
+	$(PYTHON_EXE) tests/cut_tables_test.py
+
 signoff: views
 	signoff run signoff/piploom.toml
 
-check: test rules rules-test matching matching-test
+check: test rules rules-test matching matching-test tables-test
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,3 +1,5 @@
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -30,9 +32,11 @@ def cut(lines, caption, columns):
             sys.exit(f"cut_tables: {caption} row {line!r} has {len(fields)} fields, not {columns}")
         for field in fields[1:]:
             try:
-                float(field)
+                value = float(field)
             except ValueError:
                 sys.exit(f"cut_tables: {caption} row {line!r} holds {field!r}, which is not a number")
+            if not math.isfinite(value):
+                sys.exit(f"cut_tables: {caption} row {line!r} holds {field!r}, which is not a finite number")
         rows.append(fields)
 
     numbers = [int(row[0]) for row in rows]
@@ -41,18 +45,46 @@ def cut(lines, caption, columns):
     return rows
 
 
+def read(path):
+    try:
+        return Path(path).read_text(encoding="utf-8").splitlines()
+    except OSError as error:
+        sys.exit(f"cut_tables: {path} cannot be read ({error.strerror.lower()})")
+    except UnicodeDecodeError:
+        sys.exit(f"cut_tables: {path} is not UTF-8 text")
+
+
+def write(path, text):
+    # Written whole or not at all, as the views are
+    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
+    try:
+        partial.write_text(text, encoding="utf-8")
+        partial.replace(path)
+    except OSError as error:
+        partial.unlink(missing_ok=True)
+        sys.exit(f"cut_tables: {path} cannot be written ({error.strerror.lower()})")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: cut_tables.py REFERENCE_TEXT FIXTURE_FOLDER")
-    lines = Path(sys.argv[1]).read_text(encoding="utf-8").splitlines()
+    lines = read(sys.argv[1])
     folder = Path(sys.argv[2])
-    folder.mkdir(parents=True, exist_ok=True)
 
+    # Both tables are cut before either is written
+    texts = []
     for caption, name, file_name, header in TABLES:
         rows = cut(lines, caption, len(header.split(",")))
         text = f"# Made by scripts/cut_tables.py from {TITLE}, {name}\n{header}\n"
         text += "".join(",".join(row) + "\n" for row in rows)
-        (folder / file_name).write_text(text, encoding="utf-8")
+        texts.append((folder / file_name, text))
+
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        sys.exit(f"cut_tables: {folder} cannot be made ({error.strerror.lower()})")
+    for path, text in texts:
+        write(path, text)
 
 
 if __name__ == "__main__":

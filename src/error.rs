@@ -16,6 +16,7 @@ pub enum Error {
     Value { file: String, key: String, value: String, rule: String },
     Under { file: String, key: String, value: String, rule: String, minimum: String },
     Over { file: String, key: String, value: String, rule: String, maximum: String },
+    Size { file: String, width: f64, height: f64, maximum: f64 },
     Table { file: String, line: usize, reason: String },
     Geometry { key: &'static str, value: f64, rule: String },
     Lumped { input: &'static str, value: f64 },
@@ -42,6 +43,7 @@ impl Error {
             Error::Value { key, value, rule, .. } => Error::Value { file: shown, key, value, rule },
             Error::Under { key, value, rule, minimum, .. } => Error::Under { file: shown, key, value, rule, minimum },
             Error::Over { key, value, rule, maximum, .. } => Error::Over { file: shown, key, value, rule, maximum },
+            Error::Size { width, height, maximum, .. } => Error::Size { file: shown, width, height, maximum },
             other => other,
         }
     }
@@ -57,6 +59,17 @@ impl Error {
 
     pub fn over(key: &str, value: impl fmt::Display, rule: &str, maximum: impl Into<String>) -> Error {
         Error::Over { file: String::new(), key: key.into(), value: value.to_string(), rule: rule.into(), maximum: maximum.into() }
+    }
+}
+
+/// A number as a message shows it: plain in the usual range, in exponent form
+/// far outside it, so that 1e300 does not print as 301 digits.
+pub fn number(value: f64) -> String {
+    let magnitude = value.abs();
+    if value.is_finite() && magnitude != 0.0 && !(1e-4..1e9).contains(&magnitude) {
+        format!("{value:e}")
+    } else {
+        value.to_string()
     }
 }
 
@@ -119,13 +132,17 @@ impl fmt::Display for Error {
                 prefix(f, file)?;
                 write!(f, "{key} = {value} is over {rule} (maximum {maximum})")
             }
+            Error::Size { file, width, height, maximum } => {
+                prefix(f, file)?;
+                write!(f, "the cell is {width:.3} um by {height:.3} um, over the largest cell of {maximum} um a side")
+            }
             Error::Table { file, line, reason } => match line {
                 0 => write!(f, "{file}: {reason}"),
                 line => write!(f, "{file} line {line}: {reason}"),
             },
-            Error::Geometry { key, value, rule } => write!(f, "{key} = {value} is {rule}"),
+            Error::Geometry { key, value, rule } => write!(f, "{key} = {} is {rule}", number(*value)),
             Error::Lumped { input, value } => {
-                write!(f, "{input} = {value} is refused: the lumped network needs a positive finite number")
+                write!(f, "{input} = {} is refused: the lumped network needs a positive finite number", number(*value))
             }
             Error::Figure { figure, reason } => write!(f, "{figure} cannot be worked out ({reason})"),
         }
@@ -146,6 +163,15 @@ mod tests {
         assert_eq!(message, "cells/x.toml: cannot be read (no such file or directory)");
         let message = Error::unwritable(Path::new("build/gds/x.gds"), "rename", &io::Error::from_raw_os_error(13)).to_string();
         assert_eq!(message, "build/gds/x.gds: cannot be written (rename failed: permission denied)");
+    }
+
+    #[test]
+    fn numbers_far_out_show_an_exponent() {
+        assert_eq!(number(1e300), "1e300");
+        assert_eq!(number(-2.5e-7), "-2.5e-7");
+        assert_eq!(number(0.125), "0.125");
+        assert_eq!(number(999999999.0), "999999999");
+        assert_eq!(number(f64::NAN), "NaN");
     }
 
     #[test]

@@ -1,5 +1,3 @@
-use std::path::Path;
-
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
 use lef21::{
     LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection, LefPoint,
@@ -7,7 +5,6 @@ use lef21::{
 };
 
 use crate::geometry::{Nm, Rect};
-use crate::output;
 use crate::tiler::Cell;
 use crate::Error;
 
@@ -60,13 +57,14 @@ fn boundary(layer: i16, datatype: i16, rect: &Rect) -> GdsElement {
     })
 }
 
-pub fn write_gds(cell: &Cell, path: &Path) -> Result<(), Error> {
+/// The bytes of a cell's GDS file, named for the error by the cell.
+pub fn gds_bytes(cell: &Cell, name: &str) -> Result<Vec<u8>, Error> {
     let mut bytes = Vec::new();
     gds(cell).write(&mut bytes).map_err(|_| Error::Unwritable {
-        file: path.display().to_string(),
+        file: format!("{name}.gds"),
         reason: "the GDS library could not be encoded".into(),
     })?;
-    output::write(path, &bytes)
+    Ok(bytes)
 }
 
 // LEF
@@ -129,10 +127,10 @@ fn push_geometry(layers: &mut Vec<LefLayerGeometries>, name: &str, rect: &Rect) 
     }
 }
 
-pub fn write_lef(cell: &Cell, path: &Path) -> Result<(), Error> {
+pub fn lef_bytes(cell: &Cell, name: &str) -> Result<Vec<u8>, Error> {
     let text = lef(cell).to_string().map_err(|_| Error::Unwritable {
-        file: path.display().to_string(),
+        file: format!("{name}.lef"),
         reason: "the LEF library could not be encoded".into(),
     })?;
-    output::write(path, text.as_bytes())
+    Ok(text.into_bytes())
 }

@@ -1,100 +1,187 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use piploom::{inductor, kinds, layout, output, Error};
+use clap::{Parser, Subcommand};
 
-const USAGE: &str = "usage: piploom layout|netlist|lef DESCRIPTION OUTPUT_FOLDER\n       piploom report DESCRIPTION\n       piploom study TABLE1 TABLE2 OUTPUT.md\n       piploom inductors TABLE1 FREQUENCY_HZ OUTPUT_FOLDER";
+use piploom::inductor::{self, lumped};
+use piploom::{kinds, layout, output, Error};
 
-enum Failure {
-    Usage,
-    Refused(Error),
+#[derive(Parser)]
+#[command(name = "piploom", version, about = "Writes the views of SG13G2 cells from their descriptions")]
+struct Command {
+    #[command(subcommand)]
+    action: Action,
 }
 
-impl From<Error> for Failure {
-    fn from(error: Error) -> Failure {
-        Failure::Refused(error)
-    }
+#[derive(Subcommand)]
+enum Action {
+    /// Writes the GDS of each description into a folder
+    Layout {
+        #[arg(required = true, value_name = "DESCRIPTION")]
+        descriptions: Vec<PathBuf>,
+        #[arg(value_parser = folder_name)]
+        folder: PathBuf,
+    },
+    /// Writes the LEF abstract of each description into a folder
+    Lef {
+        #[arg(required = true, value_name = "DESCRIPTION")]
+        descriptions: Vec<PathBuf>,
+        #[arg(value_parser = folder_name)]
+        folder: PathBuf,
+    },
+    /// Writes the ngspice subcircuit of each description into a folder
+    Netlist {
+        #[arg(required = true, value_name = "DESCRIPTION")]
+        descriptions: Vec<PathBuf>,
+        #[arg(value_parser = folder_name)]
+        folder: PathBuf,
+    },
+    /// Prints the size and figures of one cell
+    Report { description: PathBuf },
+    /// Writes the Table 1 study of the inductor models
+    Study {
+        table1: PathBuf,
+        table2: PathBuf,
+        #[arg(value_parser = folder_name)]
+        output: PathBuf,
+    },
+    /// Writes the lumped subcircuit of every Table 1 geometry into a folder
+    Inductors {
+        table1: PathBuf,
+        #[arg(value_parser = frequency, allow_negative_numbers = true)]
+        frequency_hz: f64,
+        #[arg(value_parser = folder_name)]
+        folder: PathBuf,
+    },
+}
+
+#[derive(Clone, Copy)]
+enum View {
+    Gds,
+    Lef,
+    Spice,
 }
 
 fn main() -> ExitCode {
-    let arguments: Vec<String> = std::env::args().skip(1).collect();
-    match run(&arguments) {
+    // A file-size limit must fail a write, not kill the process, so that the
+    // temporary file is removed and the error names the view.
+    unsafe {
+        libc::signal(libc::SIGXFSZ, libc::SIG_IGN);
+    }
+
+    let command = Command::parse();
+    let result = match command.action {
+        Action::Layout { descriptions, folder } => views(&descriptions, &folder, View::Gds),
+        Action::Lef { descriptions, folder } => views(&descriptions, &folder, View::Lef),
+        Action::Netlist { descriptions, folder } => views(&descriptions, &folder, View::Spice),
+        Action::Report { description } => report(&description),
+        Action::Study { table1, table2, output } => study(&table1, &table2, &output),
+        Action::Inductors { table1, frequency_hz, folder } => inductors(&table1, frequency_hz, &folder),
+    };
+    match result {
         Ok(()) => ExitCode::SUCCESS,
-        Err(Failure::Usage) => {
-            eprintln!("{USAGE}");
-            ExitCode::FAILURE
-        }
-        Err(Failure::Refused(error)) => {
+        Err(error) => {
             eprintln!("{error}");
             ExitCode::FAILURE
         }
     }
 }
 
-fn run(arguments: &[String]) -> Result<(), Failure> {
-    if let [command, table1, second, output] = arguments {
-        if command == "study" {
-            return Ok(study(table1, second, output)?);
-        }
-        if command == "inductors" {
-            return Ok(inductors(table1, second, output)?);
-        }
+// ARGUMENTS
+fn folder_name(text: &str) -> Result<PathBuf, String> {
+    if text.trim().is_empty() {
+        return Err("an output path cannot be empty".into());
     }
+    Ok(PathBuf::from(text))
+}
 
-    let (command, description_path) = match arguments {
-        [command, path, ..] => (command.as_str(), Path::new(path)),
-        _ => return Err(Failure::Usage),
-    };
-    let description = kinds::load(description_path)?;
-    let name = description.name().to_string();
-
-    if command == "report" {
-        print!("{}", description.report(&description.layout()));
-        return Ok(());
+fn frequency(text: &str) -> Result<f64, String> {
+    let value: f64 = text.parse().map_err(|_| format!("{text:?} is not a number of Hz"))?;
+    if !value.is_finite() || value <= 0.0 {
+        return Err(format!("{text} is not a positive finite frequency in Hz"));
     }
+    if value > lumped::MAX_FREQUENCY {
+        return Err(format!("{text} Hz is over {:e} Hz, a decade above the RF group's bands", lumped::MAX_FREQUENCY));
+    }
+    Ok(value)
+}
 
-    let folder = match arguments {
-        [_, _, folder] => PathBuf::from(folder),
-        _ => return Err(Failure::Usage),
-    };
-    match command {
-        "layout" => {
-            output::folder(&folder)?;
-            layout::write_gds(&description.layout(), &folder.join(format!("{name}.gds")))?;
-        }
-        "lef" => {
-            output::folder(&folder)?;
-            layout::write_lef(&description.layout(), &folder.join(format!("{name}.lef")))?;
-        }
-        "netlist" => {
-            output::folder(&folder)?;
-            output::write(&folder.join(format!("{name}.spice")), description.netlist().as_bytes())?;
-        }
-        _ => return Err(Failure::Usage),
+// COMMANDS
+/// Every description is read and every view made in memory before the folder
+/// is made or a file written, so a refused run leaves the folder as it was.
+fn views(paths: &[PathBuf], folder: &Path, view: View) -> Result<(), Error> {
+    let descriptions = kinds::load_library(paths)?;
+    let mut files = Vec::with_capacity(descriptions.len());
+    for description in &descriptions {
+        let name = description.name();
+        let file = match view {
+            View::Gds => (folder.join(format!("{name}.gds")), layout::gds_bytes(&description.layout(), name)?),
+            View::Lef => (folder.join(format!("{name}.lef")), layout::lef_bytes(&description.layout(), name)?),
+            View::Spice => (folder.join(format!("{name}.spice")), description.netlist().into_bytes()),
+        };
+        files.push(file);
+    }
+    output::folder(folder)?;
+    for (path, bytes) in files {
+        output::write(&path, &bytes)?;
     }
     Ok(())
 }
 
-fn study(table1: &str, table2: &str, path: &str) -> Result<(), Error> {
-    let entries = inductor::study::run(Path::new(table1), Path::new(table2))?;
-    let command = format!("piploom study {table1} {table2} {path}");
-    output::write(Path::new(path), inductor::study::markdown(&entries, &command).as_bytes())
+fn report(path: &Path) -> Result<(), Error> {
+    let description = kinds::load(path)?;
+    print!("{}", description.report(&description.layout())?);
+    Ok(())
+}
+
+fn study(table1: &Path, table2: &Path, path: &Path) -> Result<(), Error> {
+    for input in [table1, table2] {
+        if same_file(input, path) {
+            let rule = format!("the study would overwrite its input {}", input.display());
+            return Err(Error::value("OUTPUT", path.display(), rule));
+        }
+    }
+    let entries = inductor::study::run(table1, table2)?;
+    let command = format!("piploom study {} {} {}", table1.display(), table2.display(), path.display());
+    let text = inductor::study::markdown(&entries, &command);
+    output::write(path, text.as_bytes())
+}
+
+/// Whether an output path names an existing input, through links and `..`.
+fn same_file(input: &Path, output: &Path) -> bool {
+    let resolved = |path: &Path| -> Option<PathBuf> {
+        if let Ok(path) = path.canonicalize() {
+            return Some(path);
+        }
+        let parent = match path.parent() {
+            Some(parent) if !parent.as_os_str().is_empty() => parent.canonicalize().ok()?,
+            _ => std::env::current_dir().ok()?,
+        };
+        Some(parent.join(path.file_name()?))
+    };
+    match (resolved(input), resolved(output)) {
+        (Some(input), Some(output)) => input == output,
+        _ => false,
+    }
 }
 
 /// Writes the lumped subcircuit of every Table 1 geometry, with Ls from the
 /// Greenhouse sum and Rs at the given frequency.
-fn inductors(table1: &str, frequency: &str, folder: &str) -> Result<(), Error> {
-    let frequency: f64 = frequency.parse().map_err(|_| Error::value("FREQUENCY_HZ", frequency, "a frequency in Hz"))?;
-    let geometries = inductor::study::read_table1(Path::new(table1))?;
-    output::folder(Path::new(folder))?;
+fn inductors(table1: &Path, frequency: f64, folder: &Path) -> Result<(), Error> {
+    let geometries = inductor::study::read_table1(table1)?;
+    let mut files = Vec::with_capacity(geometries.len());
     for geometry in geometries {
         let name = format!("spiral_g{:02}", geometry.number);
-        let refuse = |error: Error| Error::Table { file: table1.into(), line: 0, reason: format!("{name}: {error}") };
+        let refuse = |error: Error| Error::Table { file: table1.display().to_string(), line: 0, reason: format!("{name}: {error}") };
         let spiral = inductor::Spiral::top_metal2(geometry.s_um, geometry.w_um, geometry.dout_um, geometry.n).map_err(refuse)?;
         let ls = inductor::greenhouse::inductance(&spiral);
-        let network = inductor::lumped::Lumped::new(ls, spiral.total_length(), geometry.w_um * 1e-6, geometry.dout_um * 1e-6, frequency)
+        let network = lumped::Lumped::new(ls, spiral.total_length(), geometry.w_um * 1e-6, geometry.dout_um * 1e-6, frequency)
             .map_err(refuse)?;
-        output::write(&Path::new(folder).join(format!("{name}.spice")), network.subcircuit(&name).as_bytes())?;
+        files.push((folder.join(format!("{name}.spice")), network.subcircuit(&name)));
+    }
+    output::folder(folder)?;
+    for (path, text) in files {
+        output::write(&path, text.as_bytes())?;
     }
     Ok(())
 }

@@ -9,7 +9,7 @@ use crate::Error;
 /// would take as up to date.
 pub fn write(path: &Path, bytes: &[u8]) -> Result<(), Error> {
     let temporary = temporary_path(path);
-    let result = write_temporary(&temporary, bytes).and_then(|()| {
+    let result = write_temporary(path, &temporary, bytes).and_then(|()| {
         std::fs::rename(&temporary, path).map_err(|e| Error::unwritable(path, "rename", &e))
     });
     if result.is_err() {
@@ -18,10 +18,11 @@ pub fn write(path: &Path, bytes: &[u8]) -> Result<(), Error> {
     result
 }
 
-fn write_temporary(temporary: &Path, bytes: &[u8]) -> Result<(), Error> {
-    let mut file = std::fs::File::create(temporary).map_err(|e| Error::unwritable(temporary, "create", &e))?;
-    file.write_all(bytes).map_err(|e| Error::unwritable(temporary, "write", &e))?;
-    file.sync_all().map_err(|e| Error::unwritable(temporary, "flush", &e))
+/// Errors name the view, not the hidden file.
+fn write_temporary(path: &Path, temporary: &Path, bytes: &[u8]) -> Result<(), Error> {
+    let mut file = std::fs::File::create(temporary).map_err(|e| Error::unwritable(path, "create", &e))?;
+    file.write_all(bytes).map_err(|e| Error::unwritable(path, "write", &e))?;
+    file.sync_all().map_err(|e| Error::unwritable(path, "flush", &e))
 }
 
 fn temporary_path(path: &Path) -> PathBuf {

@@ -53,6 +53,20 @@ pub const RPPD_MODEL: &str = "rppd";
 /// The kit's name for the MIM capacitor the tiler draws.
 pub const MIM_MODEL: &str = "cap_cmim";
 
+/// Device, model and symbol names of the kit, which no cell may take.
+const KIT_NAMES: &str = include_str!("kit_names.txt");
+
+pub fn is_kit_name(name: &str) -> bool {
+    let name = name.to_ascii_lowercase();
+    KIT_NAMES.lines().filter(|line| !line.starts_with('#')).any(|line| line == name)
+}
+
+// CELL SIZE
+/// Largest side of a cell, from its guard ring or outer turn. The filter's
+/// largest cells are its capacitor arrays, near 130 um, and the RF group's
+/// largest spirals are 800 um (Table 1, geometries 12 to 15).
+pub const CELL_MAX_SIDE: Nm = nm(1_000_000);
+
 /// Drawing layers, numbered as in the kit's layer map (sg13g2.map) and
 /// "SG13G2 Open Source Layout Rules", section 2.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, PartialOrd, Ord)]
@@ -261,6 +275,12 @@ pub const MIM_MAX_AREA_NM2: i64 = 5_625_000_000;
 /// MIM.gR, greatest total MIM area in nm2 (174800 um2). The kit's deck checks
 /// it on every cell, as a chip.
 pub const MIM_MAX_TOTAL_AREA_NM2: i64 = 174_800_000_000;
+
+// TOPMETAL2, SECTION 5.25
+/// TM2.a, TopMetal2 width.
+pub const TOPMETAL2_MIN_WIDTH: Nm = nm(2_000);
+/// TM2.b, TopMetal2 space or notch.
+pub const TOPMETAL2_SPACE: Nm = nm(2_000);
 
 // METAL SLITS, SECTION 7.3
 /// Slt.c, widest metal that needs no slit.

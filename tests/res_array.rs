@@ -416,10 +416,13 @@ fn each_attempt_at_short_heads_gives_up_width_value_or_taps() {
         other => panic!("{name}: {other:?}"),
     };
 
-    // 20 um by 5.2 um: heads 4.92 %, but the string is 1403 um wide.
-    let wide = load("wide");
-    assert!(heads_fraction(wide.unit_w, wide.unit_l) <= HEADS_LIMIT);
-    assert!(Description::ResArray(wide.clone()).layout().bounding_box().unwrap().width().um() > 1400.0);
+    // 20 um by 5.2 um: heads 4.92 %, but the string is 1403 um wide, and the
+    // description is refused as wider than the largest cell.
+    assert!(heads_fraction(Nm::from_um(20.0), Nm::from_um(5.2)) <= HEADS_LIMIT);
+    match kinds::load(&attempt("wide")) {
+        Err(piploom::Error::Size { width, .. }) => assert!(width > 1400.0, "{width}"),
+        other => panic!("wide: {other:?}"),
+    }
 
     // 3 um by 5.2 um with 67 positions: heads 4.93 %, but 25.4 kohm nominal.
     let long = load("long");

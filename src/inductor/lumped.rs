@@ -39,6 +39,9 @@ pub fn skin_depth(frequency: f64) -> f64 {
     (resistivity / (PI * frequency * MU0)).sqrt()
 }
 
+/// Highest frequency at which Rs is taken.
+pub const MAX_FREQUENCY: f64 = 100e9;
+
 // NETWORK
 /// The spiral's network of "Comparison of Models for Integrated Inductors in
 /// CMOS Technology", Fig. 1, without the turn to underpass capacitance Cs.
@@ -63,9 +66,22 @@ impl Lumped {
             }
         }
 
+        if frequency > MAX_FREQUENCY {
+            return Err(Error::Over {
+                file: String::new(),
+                key: "frequency".into(),
+                value: frequency.to_string(),
+                rule: "the RF group's bands, 2.4 GHz and 5.8 GHz, by more than a decade".into(),
+                maximum: format!("{MAX_FREQUENCY:e} Hz"),
+            });
+        }
+
         // Series branch
+        // The depth that carries current is delta (1 - exp(-t / delta)). At a
+        // low frequency delta is far above t, so we take it through expm1,
+        // which keeps the precision that 1 - exp would lose.
         let delta = skin_depth(frequency);
-        let effective = delta * (1.0 - (-TOPMETAL2_THICKNESS_M / delta).exp());
+        let effective = -delta * (-TOPMETAL2_THICKNESS_M / delta).exp_m1();
         let rs = TOPMETAL2_SHEET_OHM * TOPMETAL2_THICKNESS_M * length / (width * effective);
 
         // Oxide
@@ -80,7 +96,14 @@ impl Lumped {
         let rsi = SUBSTRATE_RESISTIVITY_OHM_M * outer / footprint;
         let csi = SILICON_PERMITTIVITY * EPSILON0 * footprint / outer;
 
-        Ok(Lumped { ls: inductance, rs, cox, csi, rsi })
+        let network = Lumped { ls: inductance, rs, cox, csi, rsi };
+        for (figure, value) in [("Rs", rs), ("Cox", cox), ("Csi", csi), ("Rsi", rsi)] {
+            if !(value.is_finite() && value > 0.0) {
+                let reason = format!("it came out as {value}, not a positive finite number");
+                return Err(Error::Figure { figure: figure.into(), reason });
+            }
+        }
+        Ok(network)
     }
 
     /// Ls over mu0, a length in metres.

@@ -13,6 +13,10 @@ pub const MU0: f64 = 1.256_637_062_12e-6;
 
 const MICRON: f64 = 1.0e-6;
 
+/// Turns of the largest cell at the least TopMetal2 pitch, where
+/// din = dout - 2 n w - 2 (n - 1) s reaches zero: (1000 + 2) / 8, rounded down.
+pub const MAX_TURNS: f64 = 125.0;
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Direction {
     Right,
@@ -81,13 +85,21 @@ impl Spiral {
     /// A spiral from lengths in um, refused when it cannot be drawn.
     pub fn new(s_um: f64, w_um: f64, dout_um: f64, n: f64, t_um: f64) -> Result<Spiral, Error> {
         // INPUTS
+        let largest = tech::CELL_MAX_SIDE.um();
         for (key, value) in [("s", s_um), ("w", w_um), ("dout", dout_um), ("t", t_um)] {
             if !value.is_finite() || value <= 0.0 {
                 return Err(Error::Geometry { key, value, rule: "not a positive length in um".into() });
             }
+            if value > largest {
+                return Err(Error::Geometry { key, value, rule: format!("over the largest cell of {largest} um a side") });
+            }
         }
         if !n.is_finite() || n < 1.0 {
             return Err(Error::Geometry { key: "n", value: n, rule: "under one turn (n must be at least 1)".into() });
+        }
+        if n > MAX_TURNS {
+            let rule = format!("over {MAX_TURNS} turns, the most that the largest cell holds at the TopMetal2 pitch of TM2.a and TM2.b");
+            return Err(Error::Geometry { key: "n", value: n, rule });
         }
 
         // INNER DIAMETER
@@ -239,6 +251,27 @@ mod tests {
         let error = Spiral::new(5.0, 10.0, 200.0, 0.99, 3.0).unwrap_err();
         assert_eq!(error.to_string(), "n = 0.99 is under one turn (n must be at least 1)");
         assert!(Spiral::new(5.0, 10.0, 200.0, 1.0, 3.0).is_ok());
+    }
+
+    #[test]
+    fn max_turns_follows_the_rules() {
+        let (w, s, side) = (tech::TOPMETAL2_MIN_WIDTH.um(), tech::TOPMETAL2_SPACE.um(), tech::CELL_MAX_SIDE.um());
+        assert_eq!(((side + 2.0 * s) / (2.0 * (w + s))).floor(), MAX_TURNS);
+    }
+
+    #[test]
+    fn turns_past_the_largest_cell_are_refused() {
+        let error = Spiral::new(2.0, 2.0, 1000.0, 125.5, 3.0).unwrap_err();
+        assert!(matches!(error, Error::Geometry { key: "n", .. }), "{error}");
+        assert!(Spiral::new(2.0, 2.0, 1000.0, 125.0, 3.0).is_ok());
+    }
+
+    #[test]
+    fn lengths_past_the_largest_cell_are_refused() {
+        let error = Spiral::new(5.0, 10.0, 1e300, 2.0, 3.0).unwrap_err();
+        assert_eq!(error.to_string(), "dout = 1e300 is over the largest cell of 1000 um a side");
+        assert!(Spiral::new(5.0, 10.0, 1000.005, 2.0, 3.0).is_err());
+        assert!(Spiral::new(5.0, 10.0, 1000.0, 2.0, 3.0).is_ok());
     }
 
     #[test]

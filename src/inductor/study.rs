@@ -100,7 +100,8 @@ fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, Erro
         for field in &fields[1..] {
             match field.parse::<f64>() {
                 Ok(value) if value.is_finite() => values.push(value),
-                _ => return Err(failure(index + 1, format!("{field:?} in {line:?} is not a number"))),
+                Ok(_) => return Err(failure(index + 1, format!("{field:?} in {line:?} is not a finite number"))),
+                Err(_) => return Err(failure(index + 1, format!("{field:?} in {line:?} is not a number"))),
             }
         }
         rows.push((expected, values));
@@ -184,15 +185,32 @@ pub fn run(table1: &Path, table2: &Path) -> Result<Vec<Entry>, Error> {
         let spiral = Spiral::top_metal2(geometry.s_um, geometry.w_um, geometry.dout_um, geometry.n).map_err(|e| {
             Error::Table { file: table1.display().to_string(), line: 0, reason: format!("inductor {}: {e}", geometry.number) }
         })?;
-        entries.push(Entry {
+        let entry = Entry {
             geometry,
             paper,
             greenhouse: greenhouse::sums(&spiral),
             models: MODELS.map(|model| model.inductance(&spiral)),
             asgaran: asgaran::terms(&spiral),
-        });
+        };
+        finite(&entry)?;
+        entries.push(entry);
     }
     Ok(entries)
+}
+
+/// Refuses an entry with a figure that is not a finite number, naming it.
+fn finite(entry: &Entry) -> Result<(), Error> {
+    let mut figures = vec![("Greenhouse sum".to_string(), entry.greenhouse.total())];
+    figures.extend(MODELS.iter().zip(entry.models).map(|(model, value)| (model.name().to_string(), value)));
+    let terms = entry.asgaran;
+    figures.extend([("Asgaran self term", terms.self_term), ("Asgaran positive term", terms.positive), ("Asgaran negative term", terms.negative)].map(|(name, value)| (name.to_string(), value)));
+    match figures.into_iter().find(|(_, value)| !value.is_finite()) {
+        Some((name, value)) => Err(Error::Figure {
+            figure: format!("{name} of inductor {}", entry.geometry.number),
+            reason: format!("it came out as {value}, not a finite number"),
+        }),
+        None => Ok(()),
+    }
 }
 
 /// Closed forms outside the band on the gated geometries.

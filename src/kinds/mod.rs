@@ -1,6 +1,6 @@
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
-use crate::tech::KIT;
+use crate::tech::{CELL_MAX_SIDE, KIT};
 use crate::tiler::Cell;
 use crate::Error;
 
@@ -87,13 +87,46 @@ impl Description {
         text
     }
 
-    /// What signoff does not compute: the cell's width and height, then the kind's own figures.
-    pub fn report(&self, cell: &Cell) -> String {
+    /// What signoff does not compute: the cell's width and height, then the
+    /// kind's own figures. A figure that is neither a finite number nor the
+    /// name of a port fails the report.
+    pub fn report(&self, cell: &Cell) -> Result<String, Error> {
         let (width, height) = cell.bounding_box().map_or((0.0, 0.0), |bbox| (bbox.width().um(), bbox.height().um()));
         let mut text = format!("width_um = {width:.3}\nheight_um = {height:.3}\n");
         text.push_str(&each!(self, description => description.report(cell)));
-        text
+        check_figures(self.name(), &text)?;
+        Ok(text)
     }
+
+    /// Refuses a cell wider or taller than the largest cell.
+    fn fits(&self) -> Result<(), Error> {
+        let bbox = match self.layout().bounding_box() {
+            Some(bbox) => bbox,
+            None => return Ok(()),
+        };
+        let (width, height) = (bbox.width(), bbox.height());
+        if width > CELL_MAX_SIDE || height > CELL_MAX_SIDE {
+            return Err(Error::Size { file: String::new(), width: width.um(), height: height.um(), maximum: CELL_MAX_SIDE.um() });
+        }
+        Ok(())
+    }
+}
+
+/// Fails on a report line that is not `figure = value`, or whose value is
+/// neither a finite number nor the name of a port.
+pub fn check_figures(cell: &str, text: &str) -> Result<(), Error> {
+    for line in text.lines() {
+        let (figure, value) = line.split_once(" = ").unwrap_or((line, ""));
+        let finite = match value.parse::<f64>() {
+            Ok(number) => number.is_finite(),
+            Err(_) => common::is_port_name(value),
+        };
+        if !finite {
+            let figure = format!("{figure} of {cell}");
+            return Err(Error::Figure { figure, reason: format!("it came out as {value:?}, not a finite number") });
+        }
+    }
+    Ok(())
 }
 
 // LOADING
@@ -128,5 +161,29 @@ pub fn parse(text: &str) -> Result<Description, Error> {
         Some(toml::Value::String(kit)) if kit == KIT => {}
         Some(other) => return Err(Error::value("kit", other, format!("the only kit is {KIT}"))),
     }
-    parse_kind(&kind, table).unwrap_or_else(|| Err(Error::UnknownKind { file: String::new(), value: format!("\"{kind}\""), kinds }))
+    let description = parse_kind(&kind, table)
+        .unwrap_or_else(|| Err(Error::UnknownKind { file: String::new(), value: format!("\"{kind}\""), kinds }))?;
+    description.fits()?;
+    Ok(description)
+}
+
+/// The descriptions of a library, each read from a file named after its cell,
+/// so that two descriptions can never write one cell's files.
+pub fn load_library(paths: &[PathBuf]) -> Result<Vec<Description>, Error> {
+    let mut descriptions: Vec<(Description, &PathBuf)> = Vec::new();
+    for path in paths {
+        let description = load(path)?;
+        let stem = path.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+        let shown = format!("\"{}\"", description.name());
+        if stem != description.name() {
+            let rule = format!("a description's file is named after its cell, so {stem}.toml holds name = \"{stem}\"");
+            return Err(Error::value("name", shown, rule).in_file(path));
+        }
+        if let Some((_, first)) = descriptions.iter().find(|(other, _)| other.name() == description.name()) {
+            let rule = format!("{} already describes this cell", first.display());
+            return Err(Error::value("name", shown, rule).in_file(path));
+        }
+        descriptions.push((description, path));
+    }
+    Ok(descriptions.into_iter().map(|(description, _)| description).collect())
 }

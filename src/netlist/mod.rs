@@ -23,3 +23,17 @@ pub fn mos(text: &mut String, name: &str, nets: [&str; 4], device: Device, w: Nm
     let [drain, gate, source, body] = nets;
     line(text, format!("X{name} {drain} {gate} {source} {body} {} w={} l={} ng={fingers}", device.model(), um(w), um(l)));
 }
+
+// KEYWORDS
+/// Dot commands without their dot, control words and reserved node and
+/// function names of ngspice, none of which a subcircuit may take.
+const KEYWORDS: &[&str] = &[
+    "ac", "alter", "alterparam", "and", "control", "csparam", "dc", "disto", "else", "elseif", "end", "endc", "endif",
+    "endl", "ends", "false", "four", "func", "global", "gnd", "hertz", "ic", "if", "include", "let", "lib", "meas",
+    "measure", "model", "nodeset", "noise", "not", "op", "option", "options", "or", "param", "plot", "print", "probe",
+    "pz", "save", "sens", "set", "subckt", "temp", "temper", "tf", "time", "title", "tran", "true", "while", "width",
+];
+
+pub fn is_keyword(name: &str) -> bool {
+    KEYWORDS.contains(&name.to_ascii_lowercase().as_str())
+}

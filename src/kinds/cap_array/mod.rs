@@ -113,9 +113,9 @@ impl Kind for CapArray {
         let unit_w = length("unit_w", keys.unit_w, tech::MIM_MIN_WIDTH, "MIM.a", tech::MIM_MAX_SIDE)?;
         let unit_l = length("unit_l", keys.unit_l, tech::MIM_MIN_WIDTH, "MIM.a", tech::MIM_MAX_SIDE)?;
         area(unit_w, unit_l)?;
-        let c2_units = count("c2_units", keys.c2_units, 1, 240)?;
-        let columns = count("columns", keys.columns, 1, 48)?;
-        let dummies = count("dummies", keys.dummies, 1, 4)?;
+        let c2_units = count("c2_units", keys.c2_units, 1, common::CAP_UNITS)?;
+        let columns = count("columns", keys.columns, 1, common::CAP_COLUMNS)?;
+        let dummies = count("dummies", keys.dummies, 1, common::DUMMIES)?;
 
         // CENTRING
         if columns % 6 != 0 {

@@ -50,12 +50,12 @@ impl Kind for CascodeMirror {
         Ok(CascodeMirror {
             name: common::name(keys.name)?,
             device: keys.device,
-            ratio: count("ratio", keys.ratio, 1, 8)?,
+            ratio: count("ratio", keys.ratio, 1, common::RATIO)?,
             mirror_finger_w: width("mirror_finger_w", keys.mirror_finger_w)?,
             mirror_l: gate("mirror_l", keys.mirror_l)?,
             cascode_finger_w: width("cascode_finger_w", keys.cascode_finger_w)?,
             cascode_l: gate("cascode_l", keys.cascode_l)?,
-            dummies: count("dummies", keys.dummies, 1, 4)?,
+            dummies: count("dummies", keys.dummies, 1, common::DUMMIES)?,
         })
     }
 

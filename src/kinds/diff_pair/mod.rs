@@ -57,7 +57,7 @@ impl Kind for DiffPair {
     fn parse(table: toml::Table) -> Result<DiffPair, Error> {
         let keys: Keys = common::keys(table, "diff_pair")?;
         common::guard_for(keys.guard, keys.device)?;
-        let fingers = count("fingers", keys.fingers, 2, 64)?;
+        let fingers = count("fingers", keys.fingers, 2, common::FINGERS)?;
 
         // Units are two fingers around a shared drain. Both patterns need an
         // even unit count a side: the interdigitated row is mirrored about its
@@ -78,7 +78,7 @@ impl Kind for DiffPair {
             fingers,
             pattern: keys.pattern,
             sources: keys.sources,
-            dummies: count("dummies", keys.dummies, 1, 4)?,
+            dummies: count("dummies", keys.dummies, 1, common::DUMMIES)?,
         })
     }
 

@@ -44,8 +44,8 @@ impl Kind for Mos {
             device: keys.device,
             finger_w: length("finger_w", keys.finger_w, tech::MOS_MIN_FINGER_WIDTH, "Act.a", tech::MOS_MAX_FINGER_WIDTH)?,
             l: length("l", keys.l, tech::GATE_MIN_LENGTH, "Gat.a1", tech::MOS_MAX_LENGTH)?,
-            fingers: count("fingers", keys.fingers, 1, 64)?,
-            dummies: count("dummies", keys.dummies, 0, 4)?,
+            fingers: count("fingers", keys.fingers, 1, common::FINGERS)?,
+            dummies: count("dummies", keys.dummies, 0, common::DUMMIES)?,
         })
     }
 

@@ -84,10 +84,10 @@ impl Kind for ResArray {
             name: common::name(keys.name)?,
             unit_w: length("unit_w", keys.unit_w, tech::RPPD_MIN_WIDTH, "Rppd.a", tech::RPPD_MAX_WIDTH)?,
             unit_l: length("unit_l", keys.unit_l, tech::RPPD_MIN_LENGTH, "Rppd.e", tech::RPPD_MAX_LENGTH)?,
-            series: count("series", keys.series, 1, 400)?,
-            parallel: count("parallel", keys.parallel, 1, 8)?,
-            dummies: count("dummies", keys.dummies, 0, 4)?,
-            taps: count("taps", keys.taps, 2, 16)?,
+            series: count("series", keys.series, 1, common::SERIES)?,
+            parallel: count("parallel", keys.parallel, 1, common::PARALLEL)?,
+            dummies: count("dummies", keys.dummies, 0, common::DUMMIES)?,
+            taps: count("taps", keys.taps, 2, common::TAPS)?,
             tap_low: ratio("tap_low", keys.tap_low)?,
             tap_high: ratio("tap_high", keys.tap_high)?,
         };
@@ -128,8 +128,9 @@ impl Kind for ResArray {
 
 // CHECKS
 fn ratio(key: &str, ratio: f64) -> Result<f64, Error> {
-    if !ratio.is_finite() || ratio <= 0.0 || ratio > MAX_RATIO {
-        return Err(Error::value(key, ratio, format!("a tap ratio is above 0 and at most {MAX_RATIO}")));
+    common::finite(key, ratio)?;
+    if ratio <= 0.0 || ratio > MAX_RATIO {
+        return Err(Error::value(key, crate::error::number(ratio), format!("a tap ratio is above 0 and at most {MAX_RATIO}")));
     }
     Ok(ratio)
 }

@@ -1,0 +1,8 @@
+name = "columns_past_maximum"
+kind = "cap_array"
+unit_w = 11.13
+unit_l = 11.13
+c2_units = 32
+columns = 49
+dummies = 1
+guard = "substrate"

@@ -1,0 +1,11 @@
+name = "parallel_past_maximum"
+kind = "res_array"
+unit_w = 3.0
+unit_l = 0.555
+series = 67
+parallel = 9
+dummies = 1
+taps = 8
+tap_low = 0.80
+tap_high = 1.25
+guard = "substrate"

@@ -1,0 +1,11 @@
+name = "res_cell_at_maximum"
+kind = "res_array"
+unit_w = 3.0
+unit_l = 0.555
+series = 300
+parallel = 1
+dummies = 1
+taps = 8
+tap_low = 0.80
+tap_high = 1.25
+guard = "substrate"

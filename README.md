@@ -7,7 +7,7 @@ piploom compiles typed cell descriptions into layout, abstract and netlist views
 ```
 make          # builds the crate, every view of every cell into build/ and doc/inductor_study.md
 make rules    # the layout rule script on every GDS in build/gds
-make check    # cargo test, the rule script and its tests, then signoff run signoff/piploom.toml, then prints signoff/pending
+make check    # cargo test, the rule, matching and table-cutting scripts with their tests, then signoff run signoff/piploom.toml, then prints signoff/pending
 ```
 
 `make check` is the project's test command, and `.ci/run` calls it after installing what it needs. The layout rule script and its tests are described in `doc/rules.md`.
@@ -57,11 +57,13 @@ dummies = 1             # per row end
 guard = "substrate"
 ```
 
-Every key is required except `kit`, which can only name `ihp-sg13g2`. An unknown key, a missing key or a value that breaks a rule is refused with a message that names the key, the value and the rule, and nothing is written:
+Every key is required except `kit`, which can only name `ihp-sg13g2`. The file is named after the cell, `cells/NAME.toml` for `name = "NAME"`. An unknown key, a missing key or a value that breaks a rule is refused with a message that names the key, the value and the rule, and nothing is written:
 
 ```
 cells/pair_in.toml: finger_w = 0.145 is under Act.a (minimum 0.150 um)
 ```
+
+`piploom layout`, `lef` and `netlist` take any number of descriptions and one output folder, and `make` writes each view of the whole library in one run. They read every description and make every view before they write one, and each file is written to a hidden file beside it and renamed into place, so a refused or killed run leaves no view changed or cut short. `piploom --help` lists the commands.
 
 The keys, ports, layout and report figures of every kind are in `doc/kinds.md`.
 

@@ -6,12 +6,32 @@ A description names one of five kinds, `mos`, `diff_pair`, `cascode_mirror`, `re
 
 | key | meaning | unit | allowed |
 |---|---|---|---|
-| `name` | cell name, used for the GDS top cell, the LEF macro and the subcircuit | | letters, digits and underscores, not starting with a digit |
+| `name` | cell name, used for the GDS top cell, the LEF macro, the subcircuit and the stem of each view's file | | `[a-z][a-z0-9_]*`, at most 64 characters, not a device, model or symbol name of the kit, nor an ngspice keyword |
 | `kind` | the kind | | `mos`, `diff_pair`, `cascode_mirror`, `res_array` or `cap_array` |
 | `kit` | the process kit, the only optional key | | `ihp-sg13g2` |
 | `guard` | the ring around the cell | | `substrate` or `nwell`, as each kind states |
 
-Every other key is required. Lengths are in um and lie on the 0.005 um grid of "SG13G2 Open Source Layout Rules", section 3.1. Counts are whole numbers. A value outside its range is refused with the rule it breaks.
+Every other key is required. Lengths are in um and lie on the 0.005 um grid of "SG13G2 Open Source Layout Rules", section 3.1. Counts are whole numbers. A value outside its range is refused with the rule it breaks. A length of `nan` or `inf`, which TOML allows, is refused as not a finite number.
+
+The file of a description in `cells/` is named after its cell, so `cells/NAME.toml` holds `name = "NAME"`. `piploom layout`, `lef` and `netlist` refuse a description whose file is named otherwise and two descriptions of one cell, so no two descriptions can write one cell's files. The kit's names come from its ngspice libraries, its LVS deck and its schematic symbols, through `scripts/kit_names.sh`, which wrote `src/kit_names.txt`.
+
+### Largest cell and counts
+
+No cell is wider or taller than 1000 um. The filter's largest cells are its capacitor arrays, near 130 um on a side, and the RF group's largest spirals are 800 um (Table 1, geometries 12 to 15). A description that would draw a larger cell is refused with the size it would have.
+
+Each count's maximum is in its kind's table of keys. The reasons are these.
+
+| key | kinds | reason for the maximum |
+|---|---|---|
+| `fingers` | `mos`, `diff_pair` | keeps one row at the longest gate (10 um) inside the largest cell, 687 um wide for a `mos` (`piploom report tests/cases/input/fingers_at_maximum.toml`) |
+| `dummies` | all that have them | more dummies add area and no matching |
+| `ratio` | `cascode_mirror` | twice the filter's largest mirror ratio, 1:4 |
+| `series` | `res_array` | keeps a string of the narrowest unit inside the largest cell, 324 um wide (`piploom report tests/cases/input/series_at_maximum.toml`) |
+| `parallel` | `res_array` | past it one wider unit gives the same with fewer heads |
+| `taps` | `res_array` | a 4-bit trim, one bit more than the filter's TRIM[2:0] |
+| `c2_units`, `columns` | `cap_array` | keep an array of the least unit inside the largest cell |
+
+The inductor models take at most 125 turns, the most that the largest cell holds at the least TopMetal2 pitch of TM2.a and TM2.b (2 um and 2 um), and no length over 1000 um. `piploom inductors` takes Rs at up to 100 GHz, a decade above the RF group's bands.
 
 The last port of every cell is B, the guard ring. It is the substrate for NMOS and rppd and the n-well for PMOS.
 
@@ -221,7 +241,7 @@ The heads' share is 70 / (260 l w / (w + 0.006) + 70) with l and w in um, so 5 %
 | attempt | unit | series | heads | nominal | worst tap error | cell | gives up |
 |---|---|---|---|---|---|---|---|
 | today | 3 um by 0.555 um | 67 | 32.71 % | 3842.8 ohm | 0.649 % | 229.7 um by 10.5 um | the heads |
-| wide | 20 um by 5.2 um | 67 | 4.92 % | 3927.3 ohm | 0.641 % | 1402.7 um by 15.2 um | the area, 71 % of the specification's 30000 um2 for one string |
+| wide | 20 um by 5.2 um | 67 | 4.92 % | | | 1402.7 um by 15.2 um, refused | the area, over the largest cell and 71 % of the specification's 30000 um2 for one string |
 | long | 3 um by 5.2 um | 67 | 4.93 % | 25377 ohm | 0.650 % | 229.7 um by 15.2 um | the nominal value of Ra and Rdeg |
 | short | 3 um by 5.2 um | 10 | | | | refused | the taps, T1 and T2 fall on one position |
 
