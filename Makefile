@@ -6,14 +6,17 @@ CELLS := $(notdir $(basename $(DESCRIPTIONS)))
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
+SPIRALS := $(wildcard cells/spiral_*.toml)
+EXTRACTED := $(notdir $(basename $(SPIRALS)))
+EXTRACTED := $(EXTRACTED:%=build/lumped/%.spice)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors fixtures check test rules rules-test matching matching-test tables-test signoff clean
+.PHONY: all views study inductors fixtures check test rules rules-test matching matching-test tables-test readback readback-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
 
-views: $(GDS) $(LEF) $(SPICE)
+views: $(GDS) $(LEF) $(SPICE) $(EXTRACTED)
 
 $(PIPLOOM): $(SOURCES)
 	$(CARGO) build --release
@@ -29,6 +32,11 @@ $(LEF) &: $(DESCRIPTIONS) $(PIPLOOM)
 
 $(SPICE) &: $(DESCRIPTIONS) $(PIPLOOM)
 	$(PIPLOOM) netlist $(DESCRIPTIONS) build/spice
+
+# The spirals' own extracted netlists, the lumped network, which signoff
+# takes in place of Magic's extraction.
+$(EXTRACTED) &: $(SPIRALS) $(PIPLOOM)
+	$(PIPLOOM) extracted $(SPIRALS) build/lumped
 
 # INDUCTOR STUDY
 TABLES := tests/fixtures/inductor_table1.csv tests/fixtures/inductor_table2.csv
@@ -61,11 +69,20 @@ rules-test:
 	$(PYTHON_EXE) tests/rules_test.py
 
 # Each GDS is judged against the description of the same name in cells.
+# Spirals hold no matched devices, and the read-back judges them.
 matching: views
 	$(PYTHON_EXE) scripts/matching.py --cells cells build/gds/*.gds
 
 matching-test:
 	$(PYTHON_EXE) tests/matching_test.py
+
+# Each spiral's turns, width, spacing and outer size, and its one path from
+# LA to LB, read back from its GDS alone.
+readback: views
+	$(PYTHON_EXE) scripts/readback.py --cells cells $(SPIRALS:cells/%.toml=build/gds/%.gds)
+
+readback-test:
+	$(PYTHON_EXE) tests/readback_test.py
 
 tables-test:
 	$(PYTHON_EXE) tests/cut_tables_test.py
@@ -73,7 +90,7 @@ tables-test:
 signoff: views
 	signoff run signoff/piploom.toml
 
-check: test rules rules-test matching matching-test tables-test
+check: test rules rules-test matching matching-test tables-test readback readback-test
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -36,7 +36,7 @@ The table holds the fourteen faults found in the plan, R1 to R14, each restated 
      - An area-only Cox holds 21 % of Magic's capacitance at 5 um width, so a spiral's own extracted netlist fails the half-capacitance rule.
      - Breaks CI for 12 spirals
      - Cox carries the fringe term of the process specification.
-     - Cox in ``src/inductor/lumped.rs`` carries an area and a fringe term, held to hand values in ``cox_matches_the_hand_calculation`` and ``cox_is_near_magic_and_far_from_area_only`` in ``tests/inductor_lumped.rs``. The process specification gives no TopMetal2 to substrate capacitance, so both terms are derived (``doc/inductor_network.md``). The signoff pex of each spiral comes with the spiral cells.
+     - Cox in ``src/inductor/lumped.rs`` carries an area and a fringe term, held to hand values in ``cox_matches_the_hand_calculation`` and ``cox_is_near_magic_and_far_from_area_only`` in ``tests/inductor_lumped.rs``. The process specification gives no TopMetal2 to substrate capacitance, so both terms are derived (``doc/inductor_network.md``). The signoff pex of every spiral passes with the lumped network as its own extraction. On the drawn ``spiral_g03`` Magic finds 16.85 fF, and Cox is 4.64 times that, because neighbouring turns shield the fringe that Cox counts in full (``lumped_cox_against_magic`` in ``tests/spiral.rs``).
    * - R6
      - ``diff_pair`` had one source rail. In ABBA every A to B boundary then shares a diffusion, so split sources merge and Rdeg is shorted.
      - Breaks the flow at ota_fd
@@ -76,7 +76,7 @@ The table holds the fourteen faults found in the plan, R1 to R14, each restated 
      - The kit's front-end deck runs GFil.i (GatPoly nofill at most 400 um by 400 um) on every cell. The plan's marker set over an 810 um square, the size of Table 1 geometries 12 to 15, gave exactly one DRC error, GFil.i. The back-end run and the maximal deck were clean. Pieces that touch do not help, because the rule takes the box of each merged shape.
      - Breaks drc for four spiral cells
      - On a spiral wider than 400 um the GatPoly nofill is drawn as separate tiles of at most 400 um on a side.
-     - Not built yet. The drc of ``spiral_g12`` to ``spiral_g15`` in ``signoff run signoff/piploom.toml`` and a 420 um marker case among the spiral's tests will cover it. It stays open as ``unbuilt:cell:spiral``.
+     - ``tiler::tiles`` cuts the GatPoly nofill of a spiral into tiles 0.5 um apart. The drc of ``spiral_g12`` to ``spiral_g15`` and of the 420 um marker ``spiral_tiled`` passes in ``signoff run signoff/piploom.toml``, and ``gatpoly_nofill_comes_in_tiles_of_at_most_400_um`` in ``tests/spiral.rs`` holds the tiles.
    * - R14
      - The start-up bench passed when the nodes reached the .op. A circuit with a dead state can give an .op in that state too, so the bench would pass a part that never starts.
      - Hides a start-up failure
@@ -108,8 +108,8 @@ A second reading of the plan and the specification found five cases. Each held f
      - ``unbuilt:cell:ota_fd`` and ``unbuilt:cell:gm_tune``. A pulse bench at every corner must settle.
    * - 3
      - The spiral's LVS stand-in reads turns, width and spacing only, so an open underpass or a wrong dout passes.
-     - Not built yet
-     - ``unbuilt:check:gds_readback``. The read-back also measures dout and traces LA to LB.
+     - Built
+     - ``scripts/readback.py`` measures dout with the turns, width and spacing, and traces LA to LB over TopMetal2, TopVia2 and TopMetal1. It must find one path and no hole in the turns. ``make readback`` runs it on every spiral, and ``tests/readback_test.py`` holds it to a missing TopVia2, dout drawn 80 um for 100 um, a spacing one grid step under, a turn missing, two turns shorted, a second via path and unreadable files.
    * - 4
      - An unspecified output load adds to C2. With 5 pF per side Q becomes 1.15 and the response peaks by 2.1 dB at f0 = 6.0 MHz, which trim cannot mend.
      - Not built yet

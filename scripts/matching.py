@@ -59,7 +59,7 @@ GRID_UM = "0.005"
 METAL_LIMIT_PERCENT = 5
 
 GDS_HEADER = b"\x00\x06\x00\x02"
-KINDS_WITHOUT_GROUPS = ("mos", "res_array")
+KINDS_WITHOUT_GROUPS = ("mos", "res_array", "spiral")
 
 
 class Unreadable(Exception):

@@ -22,6 +22,7 @@ LAYERS = {
     "Metal4": (50, 0),
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
+    "TEXT": (63, 0),
 }
 
 # RULE VALUES
@@ -326,6 +327,16 @@ def encloses(region, devices):
     return False
 
 
+def inductor_markers(layout, top):
+    """IND shapes that carry the TEXT label inductor2, as the kit's LVS deck
+    recognises an inductor. IND alone only lifts TM2.bR."""
+    index = layout.find_layer(*LAYERS["TEXT"])
+    if index is None:
+        return klayout.db.Region()
+    labels = klayout.db.Texts(top.begin_shapes_rec(index)).with_match("inductor2*", False)
+    return layer_region(layout, top, "IND").interacting(labels)
+
+
 def guard_ring(layout, top):
     activ = layer_region(layout, top, "Activ")
     gatpoly = layer_region(layout, top, "GatPoly")
@@ -337,8 +348,9 @@ def guard_ring(layout, top):
     mos = gatpoly & activ
     mim = layer_region(layout, top, "MIM")
     rppd = gatpoly & layer_region(layout, top, "SalBlock")
-    devices = (mos + mim + rppd).merged()
-    counted = f"{count(mos.count(), 'MOS gate')}, {mim.count()} MIM, {rppd.count()} rppd"
+    inductors = inductor_markers(layout, top)
+    devices = (mos + mim + rppd + inductors).merged()
+    counted = f"{count(mos.count(), 'MOS gate')}, {mim.count()} MIM, {rppd.count()} rppd, {inductors.count()} inductor"
     if devices.is_empty():
         return Verdict("ring", False, "no device in the cell, and a ring around nothing is not a pass")
 

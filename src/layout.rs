@@ -18,18 +18,32 @@ pub fn gds(cell: &Cell) -> GdsLibrary {
         let (layer, datatype) = shape.layer.gds();
         structure.elems.push(boundary(layer, datatype, &shape.rect));
     }
+    // Each port's label sits on the pin purpose, which Magic reads, and again
+    // on the text purpose, which the kit's KLayout LVS deck reads.
     for port in &cell.ports {
-        let (layer, datatype) = port.layer.pin_gds().expect("the tiler labels ports on Metal1, Metal2, Metal3 or Metal5 only");
+        let (layer, datatype) = port.layer.pin_gds().expect("the tiler labels ports on Metal1, Metal2, Metal3, Metal5, TopMetal1 or TopMetal2 only");
         structure.elems.push(boundary(layer, datatype, &port.rect));
         let centre = GdsPoint::new(
             ((port.rect.left.0 + port.rect.right.0) / 2) as i32,
             ((port.rect.bottom.0 + port.rect.top.0) / 2) as i32,
         );
+        for (layer, texttype) in [(layer, datatype), port.layer.text_gds().expect("a pin layer has a text purpose")] {
+            structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+                string: port.net.clone(),
+                layer,
+                texttype,
+                xy: centre.clone(),
+                ..Default::default()
+            }));
+        }
+    }
+    for text in &cell.texts {
+        let (layer, texttype) = text.layer.gds();
         structure.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: port.net.clone(),
+            string: text.text.clone(),
             layer,
-            texttype: datatype,
-            xy: centre,
+            texttype,
+            xy: GdsPoint::new(text.x.0 as i32, text.y.0 as i32),
             ..Default::default()
         }));
     }

@@ -36,6 +36,13 @@ enum Action {
         #[arg(value_parser = folder_name)]
         folder: PathBuf,
     },
+    /// Writes the own extracted netlist of each description into a folder
+    Extracted {
+        #[arg(required = true, value_name = "DESCRIPTION")]
+        descriptions: Vec<PathBuf>,
+        #[arg(value_parser = folder_name)]
+        folder: PathBuf,
+    },
     /// Prints the size and figures of one cell
     Report { description: PathBuf },
     /// Writes the Table 1 study of the inductor models
@@ -60,6 +67,7 @@ enum View {
     Gds,
     Lef,
     Spice,
+    Extracted,
 }
 
 fn main() -> ExitCode {
@@ -74,6 +82,7 @@ fn main() -> ExitCode {
         Action::Layout { descriptions, folder } => views(&descriptions, &folder, View::Gds),
         Action::Lef { descriptions, folder } => views(&descriptions, &folder, View::Lef),
         Action::Netlist { descriptions, folder } => views(&descriptions, &folder, View::Spice),
+        Action::Extracted { descriptions, folder } => views(&descriptions, &folder, View::Extracted),
         Action::Report { description } => report(&description),
         Action::Study { table1, table2, output } => study(&table1, &table2, &output),
         Action::Inductors { table1, frequency_hz, folder } => inductors(&table1, frequency_hz, &folder),
@@ -118,6 +127,13 @@ fn views(paths: &[PathBuf], folder: &Path, view: View) -> Result<(), Error> {
             View::Gds => (folder.join(format!("{name}.gds")), layout::gds_bytes(&description.layout(), name)?),
             View::Lef => (folder.join(format!("{name}.lef")), layout::lef_bytes(&description.layout(), name)?),
             View::Spice => (folder.join(format!("{name}.spice")), description.netlist().into_bytes()),
+            View::Extracted => {
+                let text = description.extracted().ok_or_else(|| {
+                    Error::value("kind", name, "only a kind that Magic cannot extract, the spiral, has an extracted netlist of its own")
+                        .in_file(&paths[files.len()])
+                })?;
+                (folder.join(format!("{name}.spice")), text.into_bytes())
+            }
         };
         files.push(file);
     }

@@ -92,6 +92,19 @@ pub enum Layer {
     Vmim,
     TopVia1,
     TopMetal1,
+    TopVia2,
+    TopMetal2,
+    /// Inductor marker, its pin boxes and its LA and LB texts.
+    Ind,
+    IndPin,
+    IndText,
+    PWellBlock,
+    /// Keeps parasitic extraction off the inductor's metal.
+    NoRcx,
+    /// Device names for the LVS deck, such as inductor2.
+    Text,
+    /// Filler exclusion over a drawing layer, given by its GDS layer number.
+    Nofill(i16),
 }
 
 impl Layer {
@@ -118,15 +131,36 @@ impl Layer {
             Layer::TopVia1 => (125, 0),
             Layer::TopMetal1 => (126, 0),
             Layer::Vmim => (129, 0),
+            Layer::TopVia2 => (133, 0),
+            Layer::TopMetal2 => (134, 0),
+            Layer::Ind => (27, 0),
+            Layer::IndPin => (27, 2),
+            Layer::IndText => (27, 25),
+            Layer::PWellBlock => (46, 21),
+            Layer::NoRcx => (148, 0),
+            Layer::Text => (63, 0),
+            Layer::Nofill(layer) => (layer, NOFILL_DATATYPE),
         }
+    }
+
+    /// Filler exclusion over this layer.
+    pub fn nofill(self) -> Layer {
+        Layer::Nofill(self.gds().0)
     }
 
     /// Pin purpose (datatype 2), "SG13G2 Open Source Layout Rules" section 7.4.
     pub fn pin_gds(self) -> Option<(i16, i16)> {
         match self {
-            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal5 => Some((self.gds().0, 2)),
+            Layer::Metal1 | Layer::Metal2 | Layer::Metal3 | Layer::Metal5 | Layer::TopMetal1 | Layer::TopMetal2 => {
+                Some((self.gds().0, 2))
+            }
             _ => None,
         }
+    }
+
+    /// Text purpose (datatype 25), from which the kit's LVS deck reads labels.
+    pub fn text_gds(self) -> Option<(i16, i16)> {
+        self.pin_gds().map(|(layer, _)| (layer, 25))
     }
 
     /// Name in the kit's technology LEF.
@@ -138,6 +172,7 @@ impl Layer {
             Layer::Metal4 => Some("Metal4"),
             Layer::Metal5 => Some("Metal5"),
             Layer::TopMetal1 => Some("TopMetal1"),
+            Layer::TopMetal2 => Some("TopMetal2"),
             _ => None,
         }
     }
@@ -276,11 +311,45 @@ pub const MIM_MAX_AREA_NM2: i64 = 5_625_000_000;
 /// it on every cell, as a chip.
 pub const MIM_MAX_TOTAL_AREA_NM2: i64 = 174_800_000_000;
 
+/// Datatype of filler exclusion, section 2.
+pub const NOFILL_DATATYPE: i16 = 23;
+
+/// Layers whose filler the inductor keeps out, as the kit's inductor2 does.
+pub const NOFILL_LAYERS: [Layer; 9] = [
+    Layer::Activ,
+    Layer::GatPoly,
+    Layer::Metal1,
+    Layer::Metal2,
+    Layer::Metal3,
+    Layer::Metal4,
+    Layer::Metal5,
+    Layer::TopMetal1,
+    Layer::TopMetal2,
+];
+
+/// GFil.i, longest side of one GatPoly:nofill shape, section 5.9. The deck
+/// merges touching shapes before it measures them.
+pub const GATPOLY_NOFILL_MAX_SIDE: Nm = nm(400_000);
+/// Gap between GatPoly:nofill tiles, under GFil.b (0.70 um), so that no
+/// GatPoly filler fits in it.
+pub const GATPOLY_NOFILL_GAP: Nm = nm(500);
+
+// TOPVIA2, SECTION 5.24
+/// TV2.a, the one TopVia2 size.
+pub const TOPVIA2_SIZE: Nm = nm(900);
+/// TV2.b, TopVia2 space.
+pub const TOPVIA2_SPACE: Nm = nm(1_060);
+/// TV2.c and TV2.d, TopMetal1 and TopMetal2 enclosure of TopVia2.
+pub const TOPVIA2_ENCLOSURE: Nm = nm(500);
+
 // TOPMETAL2, SECTION 5.25
 /// TM2.a, TopMetal2 width.
 pub const TOPMETAL2_MIN_WIDTH: Nm = nm(2_000);
 /// TM2.b, TopMetal2 space or notch.
 pub const TOPMETAL2_SPACE: Nm = nm(2_000);
+/// TM2.bR, TopMetal2 space to a line wider than 5 um over a run of more than
+/// 50 um. The rules check it outside IND only.
+pub const TOPMETAL2_WIDE_SPACE: Nm = nm(5_000);
 
 // METAL SLITS, SECTION 7.3
 /// Slt.c, widest metal that needs no slit.
@@ -322,6 +391,14 @@ pub const RPPD_SHEET_OHM: f64 = 260.0;
 pub const RPPD_WIDTH_DELTA_UM: f64 = 0.006;
 /// RCRPPD, metal-to-body resistance of one head, in ohm um.
 pub const RPPD_HEAD_OHM_UM: f64 = 35.0;
+
+// TOP METAL FIGURES
+/// TopMetal1 sheet resistance in ohm per square and TopVia2 resistance in ohm,
+/// typical, from the kit's Magic extraction rules as for Metal1.
+pub const TOPMETAL1_SHEET_OHM: f64 = 0.018;
+pub const TOPVIA2_OHM: f64 = 1.1;
+/// TTM1, TopMetal1 thickness in um, section 2.16.
+pub const TOPMETAL1_THICKNESS_UM: f64 = 2.0;
 
 // METAL1 FIGURES
 /// Metal1 sheet resistance in ohm per square, typical. We read it from the

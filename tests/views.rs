@@ -97,6 +97,9 @@ fn write_views(scratch: &Path) {
         piploom(scratch, &["layout", &description, "build/gds"]);
         piploom(scratch, &["lef", &description, "build/lef"]);
         piploom(scratch, &["netlist", &description, "build/spice"]);
+        if cell.starts_with("spiral_") {
+            piploom(scratch, &["extracted", &description, "build/lumped"]);
+        }
     }
     piploom(scratch, &["study", TABLE1, TABLE2, STUDY]);
     piploom(scratch, &["inductors", TABLE1, "1e9", "build/inductor"]);

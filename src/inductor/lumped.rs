@@ -35,8 +35,21 @@ pub fn fringe_capacitance() -> f64 {
 
 /// Skin depth of TopMetal2 at a frequency.
 pub fn skin_depth(frequency: f64) -> f64 {
-    let resistivity = TOPMETAL2_SHEET_OHM * TOPMETAL2_THICKNESS_M;
+    depth(TOPMETAL2_SHEET_OHM * TOPMETAL2_THICKNESS_M, frequency)
+}
+
+fn depth(resistivity: f64, frequency: f64) -> f64 {
     (resistivity / (PI * frequency * MU0)).sqrt()
+}
+
+/// Resistance of a line of a given sheet resistance, thickness, length and
+/// width at a frequency, with current in a depth delta (1 - exp(-t / delta)).
+/// At a low frequency delta is far above t, so we take it through expm1,
+/// which keeps the precision that 1 - exp would lose.
+pub fn line_resistance(sheet: f64, thickness: f64, length: f64, width: f64, frequency: f64) -> f64 {
+    let delta = depth(sheet * thickness, frequency);
+    let effective = -delta * (-thickness / delta).exp_m1();
+    sheet * thickness * length / (width * effective)
 }
 
 /// Highest frequency at which Rs is taken.
@@ -77,12 +90,7 @@ impl Lumped {
         }
 
         // Series branch
-        // The depth that carries current is delta (1 - exp(-t / delta)). At a
-        // low frequency delta is far above t, so we take it through expm1,
-        // which keeps the precision that 1 - exp would lose.
-        let delta = skin_depth(frequency);
-        let effective = -delta * (-TOPMETAL2_THICKNESS_M / delta).exp_m1();
-        let rs = TOPMETAL2_SHEET_OHM * TOPMETAL2_THICKNESS_M * length / (width * effective);
+        let rs = line_resistance(TOPMETAL2_SHEET_OHM, TOPMETAL2_THICKNESS_M, length, width, frequency);
 
         // Oxide
         let area = length * width;

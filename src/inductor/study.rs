@@ -273,7 +273,9 @@ pub fn markdown(entries: &[Entry], command: &str) -> String {
 through every model on TopMetal2 of SG13G2. Our Greenhouse sum is the reference. Each closed form should land within \
 15 % of it on geometries 1 to 6 and 8 to 11. The paper's Table 2 values come from a 0.35 um process and a commercial \
 kit, so they are printed beside ours and never gated. Beside the Greenhouse sum stands the paper's simulator column. \
-The models and their corrections are described in `doc/inductor_models.md`.\n\n",
+The models and their corrections are described in `doc/inductor_models.md`. \
+Every geometry but 8 is also drawn, as the cells `spiral_g01` to `spiral_g15`. Geometry 8 has s = 1.5 um, under TM2.b \
+(2.0 um), so the description check refuses it and it stays a model-only row.\n\n",
     );
 
     // GEOMETRIES

@@ -21,6 +21,11 @@ pub trait Kind: Sized {
     fn netlist(&self, text: &mut String);
     /// The report lines that follow the cell's size, each `name = number`.
     fn report(&self, cell: &Cell) -> String;
+    /// The kind's own extracted netlist after the header, for a device that
+    /// Magic cannot extract. Returns whether the kind has one.
+    fn extracted(&self, _text: &mut String) -> bool {
+        false
+    }
 }
 
 // REGISTRY
@@ -59,6 +64,7 @@ registry! {
     "cascode_mirror" => CascodeMirror(cascode_mirror::CascodeMirror),
     "res_array" => ResArray(res_array::ResArray),
     "cap_array" => CapArray(cap_array::CapArray),
+    "spiral" => Spiral(spiral::Spiral),
 }
 
 impl Description {
@@ -85,6 +91,15 @@ impl Description {
         each!(self, description => description.netlist(&mut text));
         text.push_str(".ends\n");
         text
+    }
+
+    /// The kind's own extracted netlist, where it has one.
+    pub fn extracted(&self) -> Option<String> {
+        let mut text = String::new();
+        crate::netlist::header(&mut text, self.name(), &self.ports());
+        let given = each!(self, description => description.extracted(&mut text));
+        text.push_str(".ends\n");
+        given.then_some(text)
     }
 
     /// What signoff does not compute: the cell's width and height, then the

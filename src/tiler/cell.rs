@@ -1,4 +1,4 @@
-use crate::geometry::Rect;
+use crate::geometry::{Nm, Rect};
 use crate::tech::Layer;
 
 /// One drawn rectangle, with the net it belongs to where the tiler knows it.
@@ -17,12 +17,22 @@ pub struct Port {
     pub rect: Rect,
 }
 
+/// A text that is no port, such as a marker's label for the LVS deck.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Text {
+    pub text: String,
+    pub layer: Layer,
+    pub x: Nm,
+    pub y: Nm,
+}
+
 /// A flat cell as the tiler draws it.
 #[derive(Debug, Clone, Default)]
 pub struct Cell {
     pub name: String,
     pub shapes: Vec<Shape>,
     pub ports: Vec<Port>,
+    pub texts: Vec<Text>,
 }
 
 impl Cell {
@@ -36,6 +46,10 @@ impl Cell {
 
     pub fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
         self.ports.push(Port { net: net.to_string(), layer, rect });
+    }
+
+    pub fn text(&mut self, text: &str, layer: Layer, x: Nm, y: Nm) {
+        self.texts.push(Text { text: text.to_string(), layer, x, y });
     }
 
     pub fn bounding_box(&self) -> Option<Rect> {
@@ -55,6 +69,9 @@ impl Cell {
             }
             for port in &mut self.ports {
                 port.rect = port.rect.shifted(dx, dy);
+            }
+            for text in &mut self.texts {
+                (text.x, text.y) = (text.x + dx, text.y + dy);
             }
         }
     }

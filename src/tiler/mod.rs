@@ -152,3 +152,34 @@ pub fn label_body(cell: &mut Cell, outer: Rect) {
     let pin = Rect::new(outer.left + RING_WIDTH, outer.bottom, outer.left + RING_WIDTH * 2, outer.bottom + RING_WIDTH);
     cell.label(BODY, Layer::Metal1, pin);
 }
+
+/// Splits a rectangle into the fewest tiles of at most `largest` on a side,
+/// a `gap` apart, so that a deck that merges touching shapes still sees
+/// separate tiles.
+pub fn tiles(rect: Rect, largest: Nm, gap: Nm) -> Vec<Rect> {
+    // Each tile but the last is on the grid; the last takes the remainder, so
+    // the count grows until it too fits.
+    let split = |low: Nm, high: Nm| -> Vec<(Nm, Nm)> {
+        let mut count = 1;
+        loop {
+            let size = Nm(((high - low).0 - gap.0 * (count - 1)) / count / tech::GRID.0 * tech::GRID.0);
+            let last = low + (size + gap) * (count - 1);
+            if high - last <= largest {
+                let tile = |index: i64| {
+                    let start = low + (size + gap) * index;
+                    (start, if index == count - 1 { high } else { start + size })
+                };
+                return (0..count).map(tile).collect();
+            }
+            count += 1;
+        }
+    };
+    let mut tiles = Vec::new();
+    for (bottom, top) in split(rect.bottom, rect.top) {
+        for (left, right) in split(rect.left, rect.right) {
+            tiles.push(Rect::new(left, bottom, right, top));
+        }
+    }
+    tiles
+}
+

@@ -2,7 +2,7 @@
 set -euo pipefail
 
 FIXTURE=tests/cases/views.sha256
-FOLDERS=(build/gds build/lef build/spice build/inductor)
+FOLDERS=(build/gds build/lef build/spice build/lumped build/inductor)
 STUDY=doc/inductor_study.md
 
 if [[ ! -f Makefile || ! -d cells ]]; then

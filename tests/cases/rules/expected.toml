@@ -227,6 +227,16 @@ verdict = "fail"
 failing = ["ring"]
 says = ["1 rppd"]
 
+[ring_inductor_inside]
+verdict = "pass"
+failing = []
+says = ["1 inductor judged", "one closed ring holds them all"]
+
+[ring_inductor_outside]
+verdict = "fail"
+failing = ["ring"]
+says = ["1 inductor"]
+
 # READING
 [missing]
 verdict = "fail"

@@ -12,6 +12,7 @@ LAYERS = {
     "Metal2": (10, 0),
     "pSD": (14, 0),
     "IND": (27, 0),
+    "TEXT": (63, 0),
     "SalBlock": (28, 0),
     "Metal3": (30, 0),
     "NWell": (31, 0),
@@ -38,6 +39,10 @@ class Sketch:
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*LAYERS[layer])
         self.cell.shapes(index).insert(klayout.db.DBox(left, bottom, right, top))
+
+    def text(self, string, x, y):
+        index = self.layout.layer(*LAYERS["TEXT"])
+        self.cell.shapes(index).insert(klayout.db.DText(string, x, y))
 
     def ring(self, layer, outer, width):
         left, bottom, right, top = outer
@@ -196,6 +201,12 @@ def ring(**options):
     return draw
 
 
+def inductor_inside(sketch):
+    frame(sketch, device=False)
+    sketch.box("IND", -95.0, -5.0, -85.0, 5.0)
+    sketch.text("inductor2", -90.0, 0.0)
+
+
 def outside(kind):
     def draw(sketch):
         frame(sketch)
@@ -203,6 +214,9 @@ def outside(kind):
             mos(sketch, -76.0, -1.0)
         elif kind == "mim":
             sketch.box("MIM", -76.0, -1.0, -72.0, 3.0)
+        elif kind == "inductor":
+            sketch.box("IND", -76.0, -1.0, -72.0, 3.0)
+            sketch.text("inductor2", -74.0, 1.0)
         else:
             sketch.box("GatPoly", -76.0, -1.0, -75.5, 5.0)
             sketch.box("SalBlock", -76.2, 0.0, -75.3, 4.0)
@@ -256,6 +270,8 @@ CASES = {
     "ring_mos_outside": outside("mos"),
     "ring_mim_outside": outside("mim"),
     "ring_rppd_outside": outside("rppd"),
+    "ring_inductor_inside": inductor_inside,
+    "ring_inductor_outside": outside("inductor"),
 }
 
 

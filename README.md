@@ -37,8 +37,23 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `mirror_pmos` | `cascode_mirror` | PMOS, 1:2, mirror fingers of 4 um by 2 um, cascode fingers of 4 um by 1 um (the filter's load sources) | 23.87 by 18.90 |
 | `res_trim` | `res_array` | `rppd`, 67 units of 3 um by 0.555 um in series, 8 taps, one dummy at each end (the trimmed Ra and Rdeg) | 229.66 by 10.52 |
 | `cap_c1c2` | `cap_array` | `cap_cmim`, 24 units of 11.13 um by 11.13 um in 6 columns and 4 rows, one ring of dummies, C1 = 3.00 pF and C2 = 1.50 pF floating (the filter's integrating capacitors) | 130.21 by 100.14 |
+| `spiral_g01` | `spiral` | 3 turns, w 15 um, s 3 um, dout 145 um, Ls 0.9348 nH, Rs 1.4790 ohm at 1 GHz | 156.86 by 158.86 |
+| `spiral_g02` | `spiral` | 6 turns, w 5 um, s 2 um, dout 300 um, Ls 18.9774 nH, Rs 23.0836 ohm at 1 GHz | 311.86 by 313.86 |
+| `spiral_g03` | `spiral` | 3 turns, w 5 um, s 5 um, dout 100 um, Ls 0.9424 nH, Rs 3.7168 ohm at 1 GHz | 111.86 by 113.86 |
+| `spiral_g04` | `spiral` | 3 turns, w 30 um, s 8 um, dout 300 um, Ls 1.9602 nH, Rs 1.5085 ohm at 1 GHz | 311.86 by 313.86 |
+| `spiral_g05` | `spiral` | 2 turns, w 5 um, s 5 um, dout 160 um, Ls 1.2876 nH, Rs 4.7837 ohm at 1 GHz | 171.86 by 173.86 |
+| `spiral_g06` | `spiral` | 6 turns, w 5 um, s 5 um, dout 190 um, Ls 6.3880 nH, Rs 12.2110 ohm at 1 GHz | 201.86 by 203.86 |
+| `spiral_g07` | `spiral` | 13.5 turns, w 5 um, s 5 um, dout 300 um, Ls 29.2410 nH, Rs 33.6047 ohm at 1 GHz | 311.86 by 313.86 |
+| `spiral_g09` | `spiral` | 2 turns, w 10 um, s 6 um, dout 200 um, Ls 1.3868 nH, Rs 2.7618 ohm at 1 GHz | 211.86 by 213.86 |
+| `spiral_g10` | `spiral` | 2.5 turns, w 10 um, s 3 um, dout 200 um, Ls 2.0862 nH, Rs 3.6207 ohm at 1 GHz | 211.86 by 213.86 |
+| `spiral_g11` | `spiral` | 6 turns, w 10 um, s 4 um, dout 200 um, Ls 4.3392 nH, Rs 5.3907 ohm at 1 GHz | 211.86 by 213.86 |
+| `spiral_g12` | `spiral` | 2 turns, w 10 um, s 5 um, dout 800 um, Ls 9.9451 nH, Rs 11.9985 ohm at 1 GHz | 811.86 by 813.86 |
+| `spiral_g13` | `spiral` | 3 turns, w 9 um, s 5 um, dout 800 um, Ls 20.0241 nH, Rs 19.1566 ohm at 1 GHz | 811.86 by 813.86 |
+| `spiral_g14` | `spiral` | 3 turns, w 20 um, s 5 um, dout 800 um, Ls 15.8488 nH, Rs 8.2543 ohm at 1 GHz | 811.86 by 813.86 |
+| `spiral_g15` | `spiral` | 4 turns, w 15 um, s 5 um, dout 800 um, Ls 27.3475 nH, Rs 14.3580 ohm at 1 GHz | 811.86 by 813.86 |
+| `spiral_tiled` | `spiral` | 2 turns, w 10 um, s 5 um, dout 410 um, Ls 4.0795 nH, Rs 6.0034 ohm at 1 GHz | 421.86 by 423.86 |
 
-Every cell sits in its guard ring, and every port is labelled on metal in the top cell. The size is the width by the height that `piploom report` prints.
+Every cell sits in its guard ring, and every port is labelled on metal in the top cell. The size (width by height), Ls and Rs are what `piploom report` prints. The spirals `spiral_g01` to `spiral_g15` are the geometries of Table 1 of "Comparison of Models for Integrated Inductors in CMOS Technology" that the rules admit, all but geometry 8, and `spiral_tiled` is a 420 um marker whose GatPoly nofill is tiled. Their Ls is the Greenhouse sum.
 
 ## Descriptions
 
@@ -73,4 +88,4 @@ A cell kind is one folder under `src/kinds/`. Its `mod.rs` holds the description
 
 ## Inductor models
 
-The square spiral on TopMetal2 is modelled in `src/inductor/`. The models and the corrections to their printed equations are described in `doc/inductor_models.md`, and the lumped network in `doc/inductor_network.md`. `make` writes the Table 1 study to `doc/inductor_study.md` and a lumped subcircuit for each geometry into `build/inductor/`.
+The square spiral on TopMetal2 is modelled in `src/inductor/`. The models and the corrections to their printed equations are described in `doc/inductor_models.md`, and the lumped network in `doc/inductor_network.md`. `make` writes the Table 1 study to `doc/inductor_study.md` and a lumped subcircuit for each geometry into `build/inductor/`. The drawn spirals are a cell kind of their own, described in `doc/kinds.md`.

@@ -118,6 +118,6 @@ The test solves the same network by hand and holds ngspice to it within 0.01 %. 
 ## Known weaknesses
 
 - Yue's crowding formula reads 5 % above the sheet value at 10 MHz, where delta is 29 um against 3 um of metal. That is an artefact of current crowding towards one face, which a 3 um conductor does not show at that frequency.
-- Cox counts both edges of every turn. Neighbouring turns screen part of the inner edges, so Cox is high for tightly wound spirals.
+- Cox counts both edges of every turn. Neighbouring turns screen part of the inner edges, so Cox is high for wound spirals. On the drawn `spiral_g03` Cox is 78.24 fF and Magic's extraction 16.85 fF, 4.64 times less (`lumped_cox_against_magic` in `tests/spiral.rs`). Against a straight line, where nothing screens the fringe, the two agree within 11 %.
 - The substrate depth of dout is our assumption.
 - Every value is at the target. Corners of RSTM2 (7.5 to 14.5 mohm/sq) and RSBLK (37.5 to 62.5 ohm cm) are not carried.

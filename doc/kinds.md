@@ -310,3 +310,79 @@ LVS drops the dummies, which are shorted, from both sides and does not count the
 The values come from the area capacitance CMIMA of 1.5 fF/um2 and the perimeter capacitance CMIMP of 40 aF/um in "SG13G2 Open Source Process Specification", section 2.12. The kit's `cap_cmim` model carries the same values. Plate and wiring parasitics are left to signoff's extraction.
 
 `tests/cap_sim.rs` checks these against a second simulation. It runs ngspice on the netlisted cell with the kit's models at the typical corner, drives P and N with +0.5 V and -0.5 V at 1 MHz, and holds each reported value within 5 % of the measured one. It writes the comparison to `target/tmp/cap_sim_agree/comparison.md`, and it fails when ngspice, `PDK_ROOT` or the models are missing.
+
+## spiral
+
+A square spiral inductor on TopMetal2 for the RF group, of whole or half turns. It winds inwards from LA. Its inner end drops through a TopVia2 array onto a TopMetal1 underpass, which runs under the turns to LB. Both leads leave the bottom side, and the cell carries the marker set of the kit's `inductor2`.
+
+### Keys
+
+```toml
+name = "spiral_g03"
+kind = "spiral"
+s = 5.0                 # um, space between turns
+w = 5.0                 # um, width of a turn
+dout = 100.0            # um, outer size
+n = 3                   # turns, whole or half
+```
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `s` | space between neighbouring turns | um | 2.00 (TM2.b) and up |
+| `w` | width of a turn, the outer lead and the underpass | um | 2.00 (TM2.a) to 30 (Slt.c) |
+| `dout` | outer size of the turns | um | inside the largest cell |
+| `n` | turns | | 1 to 125, in steps of 0.5 |
+
+- din = dout - 2 n w - 2 (n - 1) s must be above zero.
+- The underpass needs din of at least w + s, so that its TopMetal1 band from the inner end fits the opening above the innermost turn.
+- The underpass column, in the middle of the spiral, must keep s from the outer lead.
+- The kit's extra deck applies Slt.c inside IND too, although the rules waive slits there (Slt.e2), so w stops at 30 um.
+
+### Ports
+
+| port | net |
+|---|---|
+| LA | outer end, on TopMetal2 |
+| LB | inner end, on TopMetal1 |
+| B | substrate guard ring |
+
+### Layout
+
+In the spiral's own frame the outer turn's first side runs along the bottom from (0, 0) to (dout, w). The winding turns left and steps inwards by w + s on the left side, as Table 1's geometries are defined, so each side i is dout - w - (w + s) floor((i - 1) / 2) long on its centreline. A spiral of n turns has 4 n sides.
+
+- The outer lead leaves the first side one width in from its corner, straight down. A lead flush with the corner touches a side of the core's box, which the kit's LVS deck reads as d = 0.
+- The inner end is a w by w square at the end of the last side, filled with a TopVia2 array by TV2.a, TV2.b and the 0.5 um enclosures of TV2.c and TV2.d. A TopMetal1 band of width w runs from it to a column in the middle of the spiral, which runs down under the turns to LB.
+- IND, PWell block (46/21), NoRCX (148/0) and nofill (datatype 23) on Activ, GatPoly, Metal1 to Metal5, TopMetal1 and TopMetal2 cover the spiral and a keep-out of 5 um around it. The rules set no keep-out for IND, so we take TM2.bR, the space a neighbour's wide TopMetal2 must keep outside IND.
+- GatPoly nofill is cut into tiles of at most 400 um a side, 0.5 um apart, for GFil.i. The deck merges touching shapes before it measures them, and the gap is under GFil.b, so no filler fits in it. `spiral_tiled`, a 420 um marker, holds four tiles.
+- The leads run 2 um beyond IND. IND pin boxes (27/2) on them touch the edge of IND and carry the texts LA and LB (27/25), and a TEXT label (63/0) `inductor2` sits at the centre, as the kit's LVS deck needs to extract the device.
+- A substrate ring, 0.6 um clear of the markers and leads, ties B.
+
+`scripts/readback.py` measures turns, width, spacing and dout from each GDS and traces LA to LB over TopMetal2, TopVia2 and TopMetal1 (`make readback`). Its cases are in `tests/cases/readback/`.
+
+### Netlists
+
+The schematic holds one device as the kit's LVS deck extracts it, with the true sizes: d is din and nr_r the turns. Ls and Rs ride on the same line for the model in `models/inductor2.spice`, the series branch of the lumped network. The kit has no inductor model.
+
+```
+XL1 LA LB B inductor2 w=5u s=5u d=50u nr_r=3 ls=9.424214e-10 rs=3.716816e0
+```
+
+`piploom extracted` writes the spiral's own extracted netlist into `build/lumped/`: the same device with Cox, Csi and Rsi, half at each terminal. signoff takes it in place of Magic's extraction, which cannot extract an inductor.
+
+The kit's deck counts TopMetal2 pieces for nr_r and takes d as the core's outer size less 2 nr_r w, so it reads every one-underpass square spiral as nr_r = 1. Each spiral's lvs item stays open in `signoff/pending` with what the deck read, and the read-back stands in for turns, width and spacing.
+
+### Report
+
+| line | value | unit |
+|---|---|---|
+| `turns`, `w_um`, `s_um`, `dout_um` | the described spiral | |
+| `dout_drawn_um` | TopMetal2 extent in x of the drawn cell | um |
+| `din_um` | inner size | um |
+| `ls_nh` | Ls, the Greenhouse sum | nH |
+| `rs_ohm` | Rs at 1 GHz: the turns, the underpass from the inner end to the outer edge, and the TopVia2 array | ohm |
+| `rs_underpass_ohm` | the underpass and vias alone | ohm |
+| `cox_ff`, `csi_ff`, `rsi_ohm` | the oxide and substrate branches | fF, fF, ohm |
+
+The network is described in `doc/inductor_network.md`. TopMetal1 is 18 mohm/sq and 2 um thick, and a TopVia2 is 1.1 ohm, from the kit's Magic extraction rules. The leads below the turns are left out of Rs.
+
+`rs_of_geometry_3_matches_the_hand_calculation` in `tests/spiral.rs` works Rs of `spiral_g03` by hand, 3.717 ohm. `lumped_cox_against_magic` compares Cox with the capacitance Magic extracts from the drawn `spiral_g03` in `signoff extract`. Cox is 78.24 fF and Magic's 16.85 fF, so ours is 4.64 times Magic's. The fringe term counts both edges of every turn as if it stood alone, while turns 5 um apart under 11.2 um of oxide shield most of each other's fringe. Magic's figure on a straight 900 um line was 71 fF (`tests/inductor_lumped.rs`), so the shielding is the difference.

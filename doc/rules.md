@@ -51,7 +51,7 @@ A file with no N+ Activ outside NWell, such as a PMOS cell in its n-well ring, p
 
 ## Guard ring
 
-The devices of a cell are MOS gates (GatPoly over Activ), MIM capacitors (36/0) and rppd bodies (GatPoly under SalBlock 28/0). A ring is tie Activ under Metal1 that carries at least one Cont. Substrate ties (Activ under pSD outside NWell) and n-well ties (Activ not under pSD inside NWell) both count. The rule passes when one hole of one ring holds every device of the cell.
+The devices of a cell are MOS gates (GatPoly over Activ), MIM capacitors (36/0), rppd bodies (GatPoly under SalBlock 28/0) and inductors, an IND shape (27/0) that carries a TEXT (63/0) label beginning with inductor2, as the kit's LVS deck recognises one. A ring is tie Activ under Metal1 that carries at least one Cont. Substrate ties (Activ under pSD outside NWell) and n-well ties (Activ not under pSD inside NWell) both count. The rule passes when one hole of one ring holds every device of the cell.
 
 A gap in the Activ or in the Metal1 leaves the ring without a hole, so an open ring fails. The report then says which of the two layers is closed around the devices. A cell with no device fails, because a ring around nothing is not a pass.
 
@@ -73,11 +73,10 @@ Every case but the reading ones holds an NMOS in a closed substrate ring well aw
 | IND | a TopMetal2 pair 3 um apart with IND (passes and reports what it left out) and without (fails), and a plate under IND but for a window, whose wide part has no edge to judge (fails) |
 | Manhattan only | a slanted Metal2 neighbour within reach of a wide line |
 | LU.b | an N+ area ending 19.9 and 20.1 um from its tie, the same with a farther tie drawn before or after, a tie without a contact, and an area past the tie's corner at 19.9 and 20.1 um |
-| ring | closed substrate and n-well rings, a gap in the Activ, a gap in the Metal1, no device, and a MOS, MIM or rppd outside the ring |
+| ring | closed substrate and n-well rings, a gap in the Activ, a gap in the Metal1, no device, a MOS, MIM, rppd or inductor outside the ring, and an inductor inside it |
 | reading | a missing file, garbage bytes, a truncated GDS, a GDS with no cell and one with two top cells |
 
 ## Limits
 
 - The ring rule asks for one ring around every device of the cell. That fits one matched array, but a cell with several arrays in separate rings, such as ota_fd, will fail until the rule groups the devices by array.
-- A cell without devices, such as a spiral, fails the ring rule.
 - The four cells built today draw no line wider than any limit, so the spacing rules judge no shape in them and pass with a count of zero.
