@@ -9,9 +9,10 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 SPIRALS := $(wildcard cells/spiral_*.toml)
 EXTRACTED := $(notdir $(basename $(SPIRALS)))
 EXTRACTED := $(EXTRACTED:%=build/lumped/%.spice)
+FIGURES := $(EXTRACTED:build/lumped/%.spice=build/figures/%.txt)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors fixtures check test rules rules-test matching matching-test tables-test readback readback-test signoff clean
+.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
@@ -37,6 +38,20 @@ $(SPICE) &: $(DESCRIPTIONS) $(PIPLOOM)
 # takes in place of Magic's extraction.
 $(EXTRACTED) &: $(SPIRALS) $(PIPLOOM)
 	$(PIPLOOM) extracted $(SPIRALS) build/lumped
+
+# SPIRAL FIGURES
+# ngspice runs each spiral's lumped network, one port and differentially, with
+# Rs taken at each figure's frequency; doc/spirals.md holds the table.
+figures: doc/spirals.md
+
+build/figures/%.txt: cells/%.toml benches/spiral_ac.cir benches/spiral_figures.sh models/inductor2.spice $(PIPLOOM)
+	PIPLOOM=$(PIPLOOM) bash benches/spiral_figures.sh $* $@
+
+build/figures/spirals.md: doc/spirals.in.md scripts/spiral_table.py $(FIGURES)
+	$(PYTHON_EXE) scripts/spiral_table.py doc/spirals.in.md $@ $(PIPLOOM) $(FIGURES)
+
+doc/spirals.md: build/figures/spirals.md
+	cp $< $@
 
 # INDUCTOR STUDY
 TABLES := tests/fixtures/inductor_table1.csv tests/fixtures/inductor_table2.csv
@@ -84,13 +99,23 @@ readback: views
 readback-test:
 	$(PYTHON_EXE) tests/readback_test.py
 
+figures-test:
+	$(PYTHON_EXE) tests/spiral_table_test.py
+
+# The kit's inductor2 at three settings, read back as our spirals are.
+peer:
+	KLAYOUT_HOME=build/peer/home KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PYTHON_EXE=$(PYTHON_EXE) klayout -zz -r scripts/peer.py -rd out=build/peer
+
+peer-test:
+	$(PYTHON_EXE) tests/peer_test.py
+
 tables-test:
 	$(PYTHON_EXE) tests/cut_tables_test.py
 
-signoff: views
+signoff: views build/figures/spirals.md
 	signoff run signoff/piploom.toml
 
-check: test rules rules-test matching matching-test tables-test readback readback-test
+check: test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test build/figures/spirals.md
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -4,6 +4,8 @@ use std::process::ExitCode;
 use clap::{Parser, Subcommand};
 
 use piploom::inductor::{self, lumped};
+use piploom::geometry::Nm;
+use piploom::kinds::spiral;
 use piploom::{kinds, layout, output, Error};
 
 #[derive(Parser)]
@@ -42,6 +44,22 @@ enum Action {
         descriptions: Vec<PathBuf>,
         #[arg(value_parser = folder_name)]
         folder: PathBuf,
+        /// Frequency at which Rs is taken
+        #[arg(long, value_parser = frequency, default_value = "1e9")]
+        rs_frequency: f64,
+    },
+    /// Finds the spiral of highest Q at a frequency for an inductance, and writes its description
+    SpiralSearch {
+        /// Target Ls in nH
+        l_nh: f64,
+        /// Frequency of use in Hz
+        #[arg(value_parser = frequency)]
+        freq_hz: f64,
+        /// Largest outer size in um
+        max_dout_um: f64,
+        /// The description to write, named after the cell
+        #[arg(value_parser = folder_name)]
+        output: PathBuf,
     },
     /// Prints the size and figures of one cell
     Report { description: PathBuf },
@@ -67,7 +85,7 @@ enum View {
     Gds,
     Lef,
     Spice,
-    Extracted,
+    Extracted(f64),
 }
 
 fn main() -> ExitCode {
@@ -82,8 +100,9 @@ fn main() -> ExitCode {
         Action::Layout { descriptions, folder } => views(&descriptions, &folder, View::Gds),
         Action::Lef { descriptions, folder } => views(&descriptions, &folder, View::Lef),
         Action::Netlist { descriptions, folder } => views(&descriptions, &folder, View::Spice),
-        Action::Extracted { descriptions, folder } => views(&descriptions, &folder, View::Extracted),
+        Action::Extracted { descriptions, folder, rs_frequency } => views(&descriptions, &folder, View::Extracted(rs_frequency)),
         Action::Report { description } => report(&description),
+        Action::SpiralSearch { l_nh, freq_hz, max_dout_um, output } => spiral_search(l_nh, freq_hz, max_dout_um, &output),
         Action::Study { table1, table2, output } => study(&table1, &table2, &output),
         Action::Inductors { table1, frequency_hz, folder } => inductors(&table1, frequency_hz, &folder),
     };
@@ -127,8 +146,8 @@ fn views(paths: &[PathBuf], folder: &Path, view: View) -> Result<(), Error> {
             View::Gds => (folder.join(format!("{name}.gds")), layout::gds_bytes(&description.layout(), name)?),
             View::Lef => (folder.join(format!("{name}.lef")), layout::lef_bytes(&description.layout(), name)?),
             View::Spice => (folder.join(format!("{name}.spice")), description.netlist().into_bytes()),
-            View::Extracted => {
-                let text = description.extracted().ok_or_else(|| {
+            View::Extracted(frequency) => {
+                let text = description.extracted(frequency).ok_or_else(|| {
                     Error::value("kind", name, "only a kind that Magic cannot extract, the spiral, has an extracted netlist of its own")
                         .in_file(&paths[files.len()])
                 })?;
@@ -142,6 +161,20 @@ fn views(paths: &[PathBuf], folder: &Path, view: View) -> Result<(), Error> {
         output::write(&path, &bytes)?;
     }
     Ok(())
+}
+
+fn spiral_search(l_nh: f64, frequency: f64, max_dout_um: f64, path: &Path) -> Result<(), Error> {
+    let stem = path.file_stem().map(|stem| stem.to_string_lossy().to_string()).unwrap_or_default();
+    let name = kinds::common::name(stem).map_err(|error| error.in_file(path))?;
+    if !max_dout_um.is_finite() {
+        return Err(Error::value("MAX_DOUT_UM", max_dout_um, "not a finite number"));
+    }
+    let outcome = spiral::search::search(&name, l_nh * 1e-9, frequency, Nm::from_um(max_dout_um))?;
+    let command = format!("piploom spiral-search {l_nh} {frequency:e} {max_dout_um} {}", path.display());
+    let text = spiral::search::description(&outcome, &command);
+    kinds::parse(&text).map_err(|error| error.in_file(path))?;
+    println!("{}", text.lines().next().unwrap_or_default().trim_start_matches("# "));
+    output::write(path, text.as_bytes())
 }
 
 fn report(path: &Path) -> Result<(), Error> {

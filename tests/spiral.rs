@@ -118,7 +118,7 @@ fn rs_of_geometry_3_matches_the_hand_calculation() {
     let spiral = spiral("spiral_g03");
     let network = spiral.network();
     assert!((spiral.underpass_length() - 60e-6).abs() < 1e-12, "{}", spiral.underpass_length());
-    assert!((spiral.underpass_resistance() - 0.5704).abs() < 0.001, "{}", spiral.underpass_resistance());
+    assert!((spiral.underpass_resistance(1e9) - 0.5704).abs() < 0.001, "{}", spiral.underpass_resistance(1e9));
     assert!((network.rs - 3.717).abs() < 0.002, "{}", network.rs);
 }
 

@@ -55,6 +55,17 @@ pub fn line_resistance(sheet: f64, thickness: f64, length: f64, width: f64, freq
 /// Highest frequency at which Rs is taken.
 pub const MAX_FREQUENCY: f64 = 100e9;
 
+// COMPLEX ARITHMETIC
+fn inverse((real, imaginary): (f64, f64)) -> (f64, f64) {
+    let magnitude = real * real + imaginary * imaginary;
+    (real / magnitude, -imaginary / magnitude)
+}
+
+fn parallel(a: (f64, f64), b: (f64, f64)) -> (f64, f64) {
+    let (a, b) = (inverse(a), inverse(b));
+    inverse((a.0 + b.0, a.1 + b.1))
+}
+
 // NETWORK
 /// The spiral's network of "Comparison of Models for Integrated Inductors in
 /// CMOS Technology", Fig. 1, without the turn to underpass capacitance Cs.
@@ -112,6 +123,40 @@ impl Lumped {
             }
         }
         Ok(network)
+    }
+
+    /// Impedance at LA with LB and SUB on ground, as (real, imaginary) ohms:
+    /// the series branch beside LA's oxide and substrate branch.
+    pub fn one_port(&self, frequency: f64) -> (f64, f64) {
+        let omega = 2.0 * PI * frequency;
+        let series = (self.rs, omega * self.ls);
+        let substrate = inverse((1.0 / (2.0 * self.rsi), omega * self.csi / 2.0));
+        let shunt = (substrate.0, substrate.1 - 1.0 / (omega * self.cox / 2.0));
+        parallel(series, shunt)
+    }
+
+    /// Q at a frequency, Im(Z) / Re(Z) of the one-port impedance.
+    pub fn q(&self, frequency: f64) -> f64 {
+        let (real, imaginary) = self.one_port(frequency);
+        imaginary / real
+    }
+
+    /// The first frequency above `low` where the one-port reactance turns
+    /// capacitive, by bisection on a log scale, or None below `high`.
+    pub fn self_resonance(&self, low: f64, high: f64) -> Option<f64> {
+        if self.one_port(high).1 > 0.0 || self.one_port(low).1 <= 0.0 {
+            return None;
+        }
+        let (mut below, mut above) = (low, high);
+        for _ in 0..100 {
+            let middle = (below * above).sqrt();
+            if self.one_port(middle).1 > 0.0 {
+                below = middle;
+            } else {
+                above = middle;
+            }
+        }
+        Some((below * above).sqrt())
     }
 
     /// Ls over mu0, a length in metres.

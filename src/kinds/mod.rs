@@ -22,8 +22,9 @@ pub trait Kind: Sized {
     /// The report lines that follow the cell's size, each `name = number`.
     fn report(&self, cell: &Cell) -> String;
     /// The kind's own extracted netlist after the header, for a device that
-    /// Magic cannot extract. Returns whether the kind has one.
-    fn extracted(&self, _text: &mut String) -> bool {
+    /// Magic cannot extract, with frequency-dependent parts taken at a
+    /// frequency. Returns whether the kind has one.
+    fn extracted(&self, _text: &mut String, _frequency: f64) -> bool {
         false
     }
 }
@@ -94,10 +95,10 @@ impl Description {
     }
 
     /// The kind's own extracted netlist, where it has one.
-    pub fn extracted(&self) -> Option<String> {
+    pub fn extracted(&self, frequency: f64) -> Option<String> {
         let mut text = String::new();
         crate::netlist::header(&mut text, self.name(), &self.ports());
-        let given = each!(self, description => description.extracted(&mut text));
+        let given = each!(self, description => description.extracted(&mut text, frequency));
         text.push_str(".ends\n");
         given.then_some(text)
     }

@@ -12,6 +12,7 @@ use crate::Error;
 mod layout;
 mod netlist;
 pub mod report;
+pub mod search;
 
 /// A square spiral on TopMetal2 of whole or half turns, wound inwards from LA.
 /// The inner end comes out on TopMetal1 under the turns to LB.
@@ -76,8 +77,8 @@ impl Kind for Spiral {
         netlist::write(self, text)
     }
 
-    fn extracted(&self, text: &mut String) -> bool {
-        netlist::write_extracted(self, text);
+    fn extracted(&self, text: &mut String, frequency: f64) -> bool {
+        netlist::write_extracted(self, text, frequency);
         true
     }
 
@@ -259,19 +260,24 @@ impl Spiral {
     /// The lumped network with Ls from the Greenhouse sum and Rs at
     /// RS_FREQUENCY, Rs taking the turns, the TopVia2 array and the underpass.
     pub fn network(&self) -> inductor::lumped::Lumped {
+        self.network_at(RS_FREQUENCY)
+    }
+
+    /// The same network with Rs taken at another frequency.
+    pub fn network_at(&self, frequency: f64) -> inductor::lumped::Lumped {
         let model = self.model();
         let ls = inductor::greenhouse::inductance(&model);
         let (w, dout) = (self.w.um() * 1e-6, self.dout.um() * 1e-6);
-        let mut network = inductor::lumped::Lumped::new(ls, model.total_length(), w, dout, RS_FREQUENCY)
-            .expect("a described spiral gives positive finite inputs");
-        network.rs += self.underpass_resistance();
+        let mut network = inductor::lumped::Lumped::new(ls, model.total_length(), w, dout, frequency)
+            .expect("a described spiral and a checked frequency give positive finite inputs");
+        network.rs += self.underpass_resistance(frequency);
         network
     }
 
     /// TopMetal1 from the inner end to the outer edge, and the via array.
-    pub fn underpass_resistance(&self) -> f64 {
+    pub fn underpass_resistance(&self, frequency: f64) -> f64 {
         let thickness = tech::TOPMETAL1_THICKNESS_UM * 1e-6;
-        let line = inductor::lumped::line_resistance(tech::TOPMETAL1_SHEET_OHM, thickness, self.underpass_length(), self.w.um() * 1e-6, RS_FREQUENCY);
+        let line = inductor::lumped::line_resistance(tech::TOPMETAL1_SHEET_OHM, thickness, self.underpass_length(), self.w.um() * 1e-6, frequency);
         line + tech::TOPVIA2_OHM / self.vias().len() as f64
     }
 }

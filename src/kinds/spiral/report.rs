@@ -1,4 +1,5 @@
-use super::Spiral;
+use super::{Spiral, RS_FREQUENCY};
+use crate::inductor::study;
 use crate::tech::Layer;
 use crate::tiler::Cell;
 
@@ -15,7 +16,10 @@ pub fn lines(spiral: &Spiral, cell: &Cell) -> String {
     text += &format!("din_um = {:.3}\n", spiral.din().um());
     text += &format!("ls_nh = {:.4}\n", network.ls * 1e9);
     text += &format!("rs_ohm = {:.4}\n", network.rs);
-    text += &format!("rs_underpass_ohm = {:.4}\n", spiral.underpass_resistance());
+    for model in study::MODELS {
+        text += &format!("ls_{}_nh = {:.4}\n", model.name(), model.inductance(&spiral.model()) * 1e9);
+    }
+    text += &format!("rs_underpass_ohm = {:.4}\n", spiral.underpass_resistance(RS_FREQUENCY));
     text += &format!("cox_ff = {:.3}\ncsi_ff = {:.3}\nrsi_ohm = {:.3}\n", network.cox * 1e15, network.csi * 1e15, network.rsi);
     text
 }

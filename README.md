@@ -7,6 +7,7 @@ piploom compiles typed cell descriptions into layout, abstract and netlist views
 ```
 make          # builds the crate, every view of every cell into build/ and doc/inductor_study.md
 make rules    # the layout rule script on every GDS in build/gds
+make figures  # ngspice figures of every spiral into doc/spirals.md
 make check    # cargo test, the rule, matching and table-cutting scripts with their tests, then signoff run signoff/piploom.toml, then prints signoff/pending
 ```
 
@@ -51,6 +52,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `spiral_g13` | `spiral` | 3 turns, w 9 um, s 5 um, dout 800 um, Ls 20.0241 nH, Rs 19.1566 ohm at 1 GHz | 811.86 by 813.86 |
 | `spiral_g14` | `spiral` | 3 turns, w 20 um, s 5 um, dout 800 um, Ls 15.8488 nH, Rs 8.2543 ohm at 1 GHz | 811.86 by 813.86 |
 | `spiral_g15` | `spiral` | 4 turns, w 15 um, s 5 um, dout 800 um, Ls 27.3475 nH, Rs 14.3580 ohm at 1 GHz | 811.86 by 813.86 |
+| `spiral_rf` | `spiral` | 4 turns, w 18 um, s 2 um, dout 199.975 um, Ls 2.0000 nH, Rs 2.0746 ohm at 1 GHz, the search's answer for 2 nH at 2.4 GHz within 200 um (`doc/spirals.md`) | 211.84 by 213.84 |
 | `spiral_tiled` | `spiral` | 2 turns, w 10 um, s 5 um, dout 410 um, Ls 4.0795 nH, Rs 6.0034 ohm at 1 GHz | 421.86 by 423.86 |
 
 Every cell sits in its guard ring, and every port is labelled on metal in the top cell. The size (width by height), Ls and Rs are what `piploom report` prints. The spirals `spiral_g01` to `spiral_g15` are the geometries of Table 1 of "Comparison of Models for Integrated Inductors in CMOS Technology" that the rules admit, all but geometry 8, and `spiral_tiled` is a 420 um marker whose GatPoly nofill is tiled. Their Ls is the Greenhouse sum.
@@ -88,4 +90,4 @@ A cell kind is one folder under `src/kinds/`. Its `mod.rs` holds the description
 
 ## Inductor models
 
-The square spiral on TopMetal2 is modelled in `src/inductor/`. The models and the corrections to their printed equations are described in `doc/inductor_models.md`, and the lumped network in `doc/inductor_network.md`. `make` writes the Table 1 study to `doc/inductor_study.md` and a lumped subcircuit for each geometry into `build/inductor/`. The drawn spirals are a cell kind of their own, described in `doc/kinds.md`.
+The square spiral on TopMetal2 is modelled in `src/inductor/`. The models and the corrections to their printed equations are described in `doc/inductor_models.md`, and the lumped network in `doc/inductor_network.md`. `make` writes the Table 1 study to `doc/inductor_study.md` and a lumped subcircuit for each geometry into `build/inductor/`. The drawn spirals are a cell kind of their own, described in `doc/kinds.md`. `make figures` runs each spiral's lumped network in ngspice and writes L, Q and self-resonance to `doc/spirals.md`, which also describes `piploom spiral-search` and the kit's `inductor2` beside ours.
