@@ -12,7 +12,7 @@ EXTRACTED := $(EXTRACTED:%=build/lumped/%.spice)
 FIGURES := $(EXTRACTED:build/lumped/%.spice=build/figures/%.txt)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test signoff clean
+.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test tables size signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
@@ -52,6 +52,16 @@ build/figures/spirals.md: doc/spirals.in.md scripts/spiral_table.py $(FIGURES)
 
 doc/spirals.md: build/figures/spirals.md
 	cp $< $@
+
+# DEVICE TABLES AND SIZING
+# ngspice sweeps of the kit's models, committed; CI does not run them.
+tables:
+	bash benches/gmid/run.sh
+	bash benches/mismatch/run.sh
+
+# The transconductor's leaf cells, written into cells/ by the sizing code.
+size: $(PIPLOOM)
+	$(PIPLOOM) size tables cells
 
 # INDUCTOR STUDY
 TABLES := tests/fixtures/inductor_table1.csv tests/fixtures/inductor_table2.csv

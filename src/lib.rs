@@ -5,6 +5,7 @@ pub mod kinds;
 pub mod layout;
 pub mod netlist;
 pub mod output;
+pub mod sizing;
 pub mod tech;
 pub mod tiler;
 

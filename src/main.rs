@@ -6,7 +6,7 @@ use clap::{Parser, Subcommand};
 use piploom::inductor::{self, lumped};
 use piploom::geometry::Nm;
 use piploom::kinds::spiral;
-use piploom::{kinds, layout, output, Error};
+use piploom::{kinds, layout, output, sizing, Error};
 
 #[derive(Parser)]
 #[command(name = "piploom", version, about = "Writes the views of SG13G2 cells from their descriptions")]
@@ -61,6 +61,14 @@ enum Action {
         #[arg(value_parser = folder_name)]
         output: PathBuf,
     },
+    /// Sizes the transconductor from the tables, prints its budgets and writes its leaf cells
+    Size {
+        /// Folder of gmid_nmos.csv, gmid_pmos.csv and mismatch.csv
+        tables: PathBuf,
+        /// Folder to write the leaf cells' descriptions into
+        #[arg(value_parser = folder_name)]
+        cells: PathBuf,
+    },
     /// Prints the size and figures of one cell
     Report { description: PathBuf },
     /// Writes the Table 1 study of the inductor models
@@ -102,6 +110,7 @@ fn main() -> ExitCode {
         Action::Netlist { descriptions, folder } => views(&descriptions, &folder, View::Spice),
         Action::Extracted { descriptions, folder, rs_frequency } => views(&descriptions, &folder, View::Extracted(rs_frequency)),
         Action::Report { description } => report(&description),
+        Action::Size { tables, cells } => size(&tables, &cells),
         Action::SpiralSearch { l_nh, freq_hz, max_dout_um, output } => spiral_search(l_nh, freq_hz, max_dout_um, &output),
         Action::Study { table1, table2, output } => study(&table1, &table2, &output),
         Action::Inductors { table1, frequency_hz, folder } => inductors(&table1, frequency_hz, &folder),
@@ -175,6 +184,31 @@ fn spiral_search(l_nh: f64, frequency: f64, max_dout_um: f64, path: &Path) -> Re
     kinds::parse(&text).map_err(|error| error.in_file(path))?;
     println!("{}", text.lines().next().unwrap_or_default().trim_start_matches("# "));
     output::write(path, text.as_bytes())
+}
+
+fn size(tables: &Path, folder: &Path) -> Result<(), Error> {
+    let budgets = sizing::Budgets::plan();
+    let data = sizing::Data::read(tables)?;
+    let sized = sizing::size(&data, &budgets)?;
+    let command = format!("piploom size {} {}", tables.display(), folder.display());
+    let mut files = Vec::new();
+    for (name, text) in sizing::descriptions(&sized, &command) {
+        kinds::parse(&text).map_err(|error| error.in_file(&folder.join(format!("{name}.toml"))))?;
+        files.push((folder.join(format!("{name}.toml")), text));
+    }
+    println!(
+        "pair {:.2} um by {:.2} um a side, tails {:.2} um by {:.2} um, loads {:.2} um by {:.2} um, Rdeg {:.0} ohm, mirror unit {:.2} um by {:.2} um",
+        sized.pair.w_um, sized.pair.l_um, sized.tail.w_um, sized.tail.l_um, sized.load.w_um, sized.load.l_um, sized.rdeg, sized.mirror_unit.w_um, sized.mirror_unit.l_um
+    );
+    if !sized.skipped.is_empty() {
+        println!("corners the tables do not hold, not computed: {}", sized.skipped.join(", "));
+    }
+    print!("{}", sizing::table(&sized, &budgets));
+    output::folder(folder)?;
+    for (path, text) in files {
+        output::write(&path, text.as_bytes())?;
+    }
+    Ok(())
 }
 
 fn report(path: &Path) -> Result<(), Error> {

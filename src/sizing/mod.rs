@@ -1,0 +1,464 @@
+use std::path::Path;
+
+use crate::Error;
+
+pub mod tables;
+
+use tables::{Pelgrom, Point, Table};
+
+// BUDGETS
+/// The plan's targets for one transconductor and the filter around it
+/// ("piploom architecture", The filter, Transconductor and Budgets).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Budgets {
+    /// S, each transconductor
+    pub g: f64,
+    /// the degeneration ratio G Rdeg / 2, at most
+    pub degeneration: f64,
+    /// A
+    pub ibias: f64,
+    /// V
+    pub vcm: f64,
+    /// V
+    pub vdd: f64,
+    /// F, C2 per side
+    pub c2: f64,
+    /// um2 of gate a side, at least
+    pub pair_area: f64,
+    /// A, at tt and at the hot corners
+    pub supply_typical: f64,
+    pub supply_hot: f64,
+    /// V rms over the band, input-referred
+    pub noise: f64,
+    /// V, output offset sigma
+    pub offset_sigma: f64,
+    /// dBc at 100 mV peak differential
+    pub hd3: f64,
+    /// fraction at 3 sigma
+    pub replica_error: f64,
+    pub mirror_error: f64,
+    /// dB of G rout
+    pub gain: f64,
+    /// V kept between a drain and its saturation voltage
+    pub headroom_margin: f64,
+}
+
+impl Budgets {
+    pub fn plan() -> Budgets {
+        Budgets {
+            g: 261e-6,
+            degeneration: 0.5,
+            ibias: 10e-6,
+            vcm: 0.65,
+            vdd: 1.2,
+            c2: 3.0e-12,
+            pair_area: 16.0,
+            supply_typical: 450e-6,
+            supply_hot: 700e-6,
+            noise: 150e-6,
+            offset_sigma: 2.4e-3,
+            hd3: -45.0,
+            replica_error: 0.05,
+            mirror_error: 0.037,
+            gain: 40.0,
+            headroom_margin: 0.05,
+        }
+    }
+}
+
+/// Transconductors that draw the budgeted current: G1 to G4 and the replica.
+pub const TRANSCONDUCTORS: f64 = 5.0;
+/// Boltzmann's constant, J/K.
+const BOLTZMANN: f64 = 1.380_649e-23;
+/// Channel thermal noise factor of the sized devices, moderate inversion.
+const GAMMA: f64 = 0.7;
+
+// CORNERS
+/// A corner of the limits file, with the factors by which rppd and cap_cmim
+/// leave their typical values (cornerRES.lib and cornerCAP.lib).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub mos: &'static str,
+    pub temp_c: f64,
+    pub res: f64,
+    pub cap: f64,
+}
+
+pub const CORNERS: [Corner; 9] = [
+    Corner { name: "tt", mos: "tt", temp_c: 27.0, res: 1.0, cap: 1.0 },
+    Corner { name: "ss_hot", mos: "ss", temp_c: 125.0, res: 1.1, cap: 1.1 },
+    Corner { name: "ss_cold", mos: "ss", temp_c: -40.0, res: 1.1, cap: 1.1 },
+    Corner { name: "ff_cold", mos: "ff", temp_c: -40.0, res: 0.9, cap: 0.9 },
+    Corner { name: "ff_hot", mos: "ff", temp_c: 125.0, res: 0.9, cap: 0.9 },
+    Corner { name: "sf", mos: "sf", temp_c: 27.0, res: 1.0, cap: 1.0 },
+    Corner { name: "fs", mos: "fs", temp_c: 27.0, res: 1.0, cap: 1.0 },
+    Corner { name: "ss_cold_fast_rc", mos: "ss", temp_c: -40.0, res: 0.9, cap: 0.9 },
+    Corner { name: "ff_hot_slow_rc", mos: "ff", temp_c: 125.0, res: 1.1, cap: 1.1 },
+];
+
+/// Drift of res_trim from 27 to 125 C in ngspice, per degree, taken as
+/// straight down to -40 C (doc/kinds.md, heads and drift).
+const RES_DRIFT_PER_C: f64 = -0.0167 / 98.0;
+
+/// The trim's tap ratios, 0.80 to 1.25 of nominal G in eight geometric steps.
+pub fn trim_ratios() -> Vec<f64> {
+    let step = (1.25_f64 / 0.80).powf(1.0 / 7.0);
+    (0..8).map(|k| 0.80 * step.powi(k)).collect()
+}
+
+// SIZES
+/// One sized device: its width, length and operating point at a corner.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Device {
+    pub w_um: f64,
+    pub l_um: f64,
+}
+
+/// The figures of the sized transconductor at one corner.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CornerFigures {
+    pub corner: Corner,
+    /// Pair drain current a side, A
+    pub id: f64,
+    pub pair: Point,
+    pub source_voltage: f64,
+    pub tail_saturation: f64,
+    pub supply: f64,
+    pub noise: f64,
+    pub offset_sigma: f64,
+    pub hd3: f64,
+    pub replica_error: f64,
+    pub gain_db: f64,
+    pub fc_after_trim: f64,
+    pub trim_code: usize,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Sizing {
+    pub pair: Device,
+    pub tail: Device,
+    pub load: Device,
+    pub rdeg: f64,
+    pub mirror_unit: Device,
+    pub corners: Vec<CornerFigures>,
+    /// Corners the tables do not hold, left out of the figures.
+    pub skipped: Vec<&'static str>,
+}
+
+/// The tables the sizing reads.
+pub struct Data {
+    pub nmos: Table,
+    pub pmos: Table,
+    pub nmos_mismatch: Pelgrom,
+    pub pmos_mismatch: Pelgrom,
+}
+
+impl Data {
+    pub fn read(folder: &Path) -> Result<Data, Error> {
+        let mismatch = folder.join("mismatch.csv");
+        Ok(Data {
+            nmos: Table::read(&folder.join("gmid_nmos.csv"))?,
+            pmos: Table::read(&folder.join("gmid_pmos.csv"))?,
+            nmos_mismatch: tables::pelgrom(&mismatch, "sg13_lv_nmos")?,
+            pmos_mismatch: tables::pelgrom(&mismatch, "sg13_lv_pmos")?,
+        })
+    }
+}
+
+// SIZING
+/// gm/ID of the tail, the load and the mirror units: moderate inversion,
+/// a saturation voltage near 0.2 V.
+const SOURCE_GM_OVER_ID: f64 = 10.0;
+const SOURCE_L_UM: f64 = 1.0;
+/// Pair widths tried a side. The pair is drawn in fingers of the tables'
+/// reference width, 10 um, in fours for its common centroid, because the
+/// kit's model does not scale a finger's current with its width alone.
+const FINGER_UM: f64 = 10.0;
+const PAIR_FINGERS: [u32; 4] = [4, 8, 12, 16];
+
+impl Sizing {
+    /// The worst supply over the corners computed, the figure by which two
+    /// candidates are compared.
+    pub fn worst_supply(&self) -> f64 {
+        self.corners.iter().map(|figures| figures.supply).fold(0.0, f64::max)
+    }
+
+    /// Missed budgets summed over the corners.
+    pub fn miss_count(&self, budgets: &Budgets) -> usize {
+        self.corners.iter().map(|figures| self.misses(budgets, figures).len()).sum()
+    }
+
+    /// Every budget of a corner that the sizing misses, by name.
+    pub fn misses(&self, budgets: &Budgets, figures: &CornerFigures) -> Vec<&'static str> {
+        let mut misses = Vec::new();
+        let supply = if figures.corner.name == "tt" { budgets.supply_typical } else { budgets.supply_hot };
+        if figures.supply > supply {
+            misses.push("supply");
+        }
+        if figures.noise > budgets.noise * (figures.corner.temp_c + 273.15).sqrt() / 300.15_f64.sqrt() {
+            misses.push("noise");
+        }
+        if figures.offset_sigma > budgets.offset_sigma {
+            misses.push("offset");
+        }
+        if figures.hd3 > budgets.hd3 {
+            misses.push("hd3");
+        }
+        if figures.replica_error > budgets.replica_error {
+            misses.push("replica");
+        }
+        if figures.gain_db < budgets.gain {
+            misses.push("gain");
+        }
+        if figures.source_voltage < figures.tail_saturation + budgets.headroom_margin {
+            misses.push("headroom");
+        }
+        if (figures.fc_after_trim / 9.8e6 - 1.0).abs() > 0.05 {
+            misses.push("fc");
+        }
+        misses
+    }
+}
+
+/// The better of two sizings: the fewer missed budgets over the corners,
+/// then the lower worst supply.
+pub fn better<'a>(a: &'a Sizing, b: &'a Sizing, budgets: &Budgets) -> &'a Sizing {
+    let (a_misses, b_misses) = (a.miss_count(budgets), b.miss_count(budgets));
+    if b_misses < a_misses || (b_misses == a_misses && b.worst_supply() < a.worst_supply()) {
+        b
+    } else {
+        a
+    }
+}
+
+/// Sizes the transconductor: every pair length of the tables and every
+/// width with at least the gate area of the budget, each tail, load and
+/// mirror set from the pair's current, and the better sizing kept.
+pub fn size(data: &Data, budgets: &Budgets) -> Result<Sizing, Error> {
+    let mut best: Option<Sizing> = None;
+    for l_um in data.nmos.lengths() {
+        for fingers in PAIR_FINGERS {
+            let w_um = fingers as f64 * FINGER_UM;
+            if w_um * l_um < budgets.pair_area {
+                continue;
+            }
+            let Ok(candidate) = evaluate(data, budgets, Device { w_um, l_um }) else { continue };
+            best = Some(match best {
+                Some(current) => better(&current, &candidate, budgets).clone(),
+                None => candidate,
+            });
+        }
+    }
+    best.ok_or_else(|| Error::Figure { figure: "the transconductor's sizing".into(), reason: "no pair length and aspect of the tables reaches G at every corner".into() })
+}
+
+/// The figures of one pair at every corner the tables hold.
+pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, Error> {
+    let rdeg = 2.0 * budgets.degeneration / budgets.g;
+    let gm_needed = |corner: &Corner| budgets.g * corner.cap / (1.0 - budgets.degeneration);
+
+    // Sources at tt, sized for the largest current any corner asks.
+    let mut worst_id: f64 = 0.0;
+    let mut corners = Vec::new();
+    let mut skipped = Vec::new();
+    for corner in CORNERS {
+        let Ok(curve) = data.nmos.curve(corner.mos, corner.temp_c, pair.l_um, 0.6) else {
+            skipped.push(corner.name);
+            continue;
+        };
+        let point = curve.at_gm_over_w(gm_needed(&corner) * 1e6 / pair.w_um).ok_or_else(|| Error::Figure {
+            figure: format!("the pair's operating point at {}", corner.name),
+            reason: format!("{} um by {} um cannot reach gm = {:.1} uS within the sweep", pair.w_um, pair.l_um, gm_needed(&corner) * 1e6),
+        })?;
+        worst_id = worst_id.max(point.id_over_w * pair.w_um * 1e-6);
+        corners.push((corner, point));
+    }
+    let tail_curve = data.nmos.curve("tt", 27.0, SOURCE_L_UM, 0.3)?;
+    let load_curve = data.pmos.curve("tt", 27.0, SOURCE_L_UM, 0.6)?;
+    let density = |curve: &tables::Curve| {
+        curve
+            .points
+            .iter()
+            .min_by(|a, b| (a.gm_over_id - SOURCE_GM_OVER_ID).abs().total_cmp(&(b.gm_over_id - SOURCE_GM_OVER_ID).abs()))
+            .map(|point| point.id_over_w)
+            .unwrap_or(1.0)
+    };
+    let tail = Device { w_um: worst_id * 1e6 / density(tail_curve), l_um: SOURCE_L_UM };
+    let load = Device { w_um: worst_id * 1e6 / density(load_curve), l_um: SOURCE_L_UM };
+
+    // The 1:4 target mirror's unit, sized for its ratio error at 3 sigma.
+    let (vt_unit, beta_unit) = data.nmos_mismatch.sigmas(1.0, 1.0);
+    let unit_error = |area: f64| 3.0 * ((SOURCE_GM_OVER_ID * vt_unit * 1e-3).powi(2) + (beta_unit * 1e-2).powi(2)).sqrt() / area.sqrt() * (1.25_f64).sqrt();
+    let mut mirror_area = 1.0;
+    while unit_error(mirror_area) > budgets.mirror_error && mirror_area < 400.0 {
+        mirror_area *= 1.25;
+    }
+    let mirror_unit = Device { w_um: mirror_area.sqrt() * 2.0, l_um: mirror_area.sqrt() / 2.0 };
+
+    let mut figures = Vec::new();
+    for (corner, point) in corners {
+        let id = point.id_over_w * pair.w_um * 1e-6;
+        let gm = point.gm_over_id * id;
+        let temperature = corner.temp_c + 273.15;
+        let x = gm * rdeg / 2.0;
+
+        // Headroom: the pair's source against the tail's saturation voltage.
+        let source_voltage = budgets.vcm - point.vgs;
+        let tail_saturation = 2.0 / SOURCE_GM_OVER_ID;
+
+        // Supply: every transconductor's two tails, its common-mode sense
+        // pair at IBIAS, and the reference and replica target branches.
+        let supply = TRANSCONDUCTORS * (2.0 * id + budgets.ibias) + 5.0 * budgets.ibias;
+
+        // Noise, input-referred over the band: each half's pair channel,
+        // degeneration and load, times two halves, over the filter's noise
+        // bandwidth, and the four transconductors that the plan's 16 kT/C2
+        // stands for, scaled by this transconductor's excess over one.
+        let g_half = gm / (1.0 + x);
+        let gm_load = SOURCE_GM_OVER_ID * id;
+        let density = 2.0 * 4.0 * BOLTZMANN * temperature * (GAMMA / gm + rdeg / 2.0 + GAMMA * gm_load / (g_half * g_half));
+        let bandwidth = 1.11 * 9.8e6;
+        let noise = (2.0 * density * bandwidth).sqrt();
+
+        // Offset: pair threshold and current factor, and the load's threshold
+        // referred to the input; the output takes sqrt(2) of one.
+        let (vt_pair, beta_pair) = data.nmos_mismatch.sigmas(pair.w_um, pair.l_um);
+        let (vt_load, _) = data.pmos_mismatch.sigmas(load.w_um, load.l_um);
+        let pair_vt = 2.0_f64.sqrt() * vt_pair * 1e-3;
+        let pair_beta = 2.0_f64.sqrt() * beta_pair * 1e-2 * (id / gm) / 2.0 * (1.0 + x);
+        let load_vt = 2.0_f64.sqrt() * vt_load * 1e-3 * gm_load / g_half;
+        let input = (pair_vt.powi(2) + pair_beta.powi(2) + load_vt.powi(2)).sqrt();
+        let offset_sigma = 2.0_f64.sqrt() * input;
+
+        // HD3 of a degenerated pair at 100 mV peak, square law with the
+        // overdrive 2 / (gm / ID): (v / vov)^2 / 32 over (1 + x)^3.
+        let overdrive = 2.0 / point.gm_over_id;
+        let hd3 = 20.0 * ((0.1 / overdrive).powi(2) / 32.0 / (1.0 + x).powi(3)).log10();
+
+        // Replica: its input offset over the 4 IBIAS Ra drive, and the mirror.
+        let drive = 4.0 * budgets.ibias / budgets.g;
+        let replica_error = ((3.0 * input / drive).powi(2) + unit_error(mirror_area).powi(2)).sqrt();
+
+        // DC gain of one transconductor: G times the pair's degenerated output
+        // resistance beside the load's.
+        let pair_out = point.gm_over_gds / gm * (1.0 + x);
+        let load_point = load_curve.at_id_over_w(id * 1e6 / load.w_um).map_or(SOURCE_GM_OVER_ID * 10.0, |p| p.gm_over_gds);
+        let load_out = load_point / gm_load;
+        let rout = pair_out * load_out / (pair_out + load_out);
+        let gain_db = 20.0 * (budgets.g * corner.cap * rout).log10();
+
+        // fc after trim: the corner's RC with res_trim's drift, the code
+        // nearest 9.8 MHz at 27 C, then the drift to the corner's temperature.
+        let fc_nominal = budgets.g / (2.0 * std::f64::consts::PI * 2.0_f64.sqrt() * budgets.c2);
+        let untrimmed = fc_nominal / (corner.res * corner.cap);
+        let (trim_code, ratio) = trim_ratios()
+            .into_iter()
+            .enumerate()
+            .min_by(|a, b| ((untrimmed * a.1 / 9.8e6) - 1.0).abs().total_cmp(&((untrimmed * b.1 / 9.8e6) - 1.0).abs()))
+            .expect("eight codes");
+        let drift = 1.0 + RES_DRIFT_PER_C * (corner.temp_c - 27.0);
+        let fc_after_trim = untrimmed * ratio / drift;
+
+        figures.push(CornerFigures {
+            corner,
+            id,
+            pair: point,
+            source_voltage,
+            tail_saturation,
+            supply,
+            noise,
+            offset_sigma,
+            hd3,
+            replica_error,
+            gain_db,
+            fc_after_trim,
+            trim_code,
+        });
+    }
+    if figures.is_empty() {
+        return Err(Error::Figure { figure: "the transconductor's figures".into(), reason: "the tables hold none of the corners".into() });
+    }
+    Ok(Sizing { pair, tail, load, rdeg, mirror_unit, corners: figures, skipped })
+}
+
+// PRINTING
+/// The Budgets table of the plan, a column for each corner, with every missed
+/// budget marked.
+pub fn table(sizing: &Sizing, budgets: &Budgets) -> String {
+    let mut text = String::new();
+    let names: Vec<&str> = sizing.corners.iter().map(|figures| figures.corner.name).collect();
+    text += &format!("| budget | {} |\n|---|{}\n", names.join(" | "), "---|".repeat(names.len()));
+    let row = |label: &str, cell: &dyn Fn(&CornerFigures) -> String, miss: &str| {
+        let cells: Vec<String> = sizing
+            .corners
+            .iter()
+            .map(|figures| {
+                let marked = if sizing.misses(budgets, figures).contains(&miss) { " (missed)" } else { "" };
+                format!("{}{marked}", cell(figures))
+            })
+            .collect();
+        format!("| {label} | {} |\n", cells.join(" | "))
+    };
+    text += &row("pair ID a side (uA)", &|f| format!("{:.1}", f.id * 1e6), "");
+    text += &row("pair gm/ID (1/V)", &|f| format!("{:.1}", f.pair.gm_over_id), "");
+    text += &row("source over tail saturation (V)", &|f| format!("{:.2} / {:.2}", f.source_voltage, f.tail_saturation), "headroom");
+    text += &row("supply (uA)", &|f| format!("{:.0}", f.supply * 1e6), "supply");
+    text += &row("noise estimate (uVrms)", &|f| format!("{:.0}", f.noise * 1e6), "noise");
+    text += &row("output offset sigma (mV)", &|f| format!("{:.2}", f.offset_sigma * 1e3), "offset");
+    text += &row("HD3 estimate (dBc)", &|f| format!("{:.1}", f.hd3), "hd3");
+    text += &row("replica G error, 3 sigma (%)", &|f| format!("{:.2}", f.replica_error * 100.0), "replica");
+    text += &row("G rout (dB)", &|f| format!("{:.1}", f.gain_db), "gain");
+    text += &row("fc after trim (MHz), code", &|f| format!("{:.2}, {}", f.fc_after_trim * 1e-6, f.trim_code), "fc");
+    text
+}
+
+// CELL DESCRIPTIONS
+/// The transconductor's leaf cells as descriptions, each named after its
+/// file and saying that the sizing code wrote it.
+pub fn descriptions(sizing: &Sizing, command: &str) -> Vec<(String, String)> {
+    let head = |name: &str| format!("# Written by `{command}` (src/sizing). Do not edit by hand.\nname = \"{name}\"\n");
+    let grid = |um: f64| (um * 200.0).round() / 200.0;
+    let split = |w_um: f64, largest: f64, multiple: u32| {
+        let mut fingers = multiple;
+        while w_um / fingers as f64 > largest {
+            fingers += multiple;
+        }
+        (fingers, grid(w_um / fingers as f64))
+    };
+
+    let (pair_fingers, pair_finger_w) = split(sizing.pair.w_um, FINGER_UM, 4);
+    let pair = format!(
+        "{}kind = \"diff_pair\"\ndevice = \"sg13_lv_nmos\"\nfinger_w = {pair_finger_w}\nl = {}\nfingers = {pair_fingers}\npattern = \"common_centroid\"\nsources = \"split\"\ndummies = 1\nguard = \"substrate\"\n",
+        head("ota_pair"),
+        grid(sizing.pair.l_um)
+    );
+
+    // Rdeg is a string of res_trim's units, tapped from 0.80 to 1.25.
+    let unit = crate::kinds::res_array::report::unit_ohm(crate::geometry::Nm::from_um(3.0), crate::geometry::Nm::from_um(0.555));
+    let series = (sizing.rdeg / unit * 1.25).round() as u32;
+    let rdeg = format!(
+        "{}kind = \"res_array\"\nunit_w = 3.0\nunit_l = 0.555\nseries = {series}\nparallel = 1\ndummies = 1\ntaps = 8\ntap_low = 0.80\ntap_high = 1.25\nguard = \"substrate\"\n",
+        head("ota_rdeg")
+    );
+
+    let source = |name: &str, device: &str, guard: &str, width: f64| {
+        let (fingers, finger_w) = split(width, 5.0, 2);
+        format!(
+            "{}kind = \"mos\"\ndevice = \"{device}\"\nfinger_w = {finger_w}\nl = {}\nfingers = {fingers}\ndummies = 1\nguard = \"{guard}\"\n",
+            head(name),
+            grid(SOURCE_L_UM)
+        )
+    };
+    let sense = format!(
+        "{}kind = \"diff_pair\"\ndevice = \"sg13_lv_nmos\"\nfinger_w = 2.0\nl = 1.0\nfingers = 4\npattern = \"interdigitated\"\nsources = \"common\"\ndummies = 1\nguard = \"substrate\"\n",
+        head("ota_cm_sense")
+    );
+    vec![
+        ("ota_pair".into(), pair),
+        ("ota_rdeg".into(), rdeg),
+        ("ota_tail".into(), source("ota_tail", "sg13_lv_nmos", "substrate", sizing.tail.w_um)),
+        ("ota_load".into(), source("ota_load", "sg13_lv_pmos", "nwell", sizing.load.w_um)),
+        ("ota_cm_sense".into(), sense),
+    ]
+}
