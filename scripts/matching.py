@@ -6,6 +6,8 @@ from fractions import Fraction
 
 import klayout.db
 
+from gds_top import Unreadable, count, read_top
+
 # LAYERS
 # Layer and datatype of each drawing layer in the kit's layer map.
 LAYERS = {
@@ -58,12 +60,8 @@ STACK = [
 GRID_UM = "0.005"
 METAL_LIMIT_PERCENT = 5
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 KINDS_WITHOUT_GROUPS = ("mos", "res_array", "spiral")
 
-
-class Unreadable(Exception):
-    pass
 
 
 class Verdict:
@@ -88,34 +86,13 @@ class Report:
         self.lines.append(f"  {check:<9}{subject:<24}{'pass' if passed else 'fail'}  {text}")
 
 
-def count(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
-
-
 # READ
-def read_top(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no such GDS")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise Unreadable("GDS unreadable: no HEADER record at the start")
-
-    layout = klayout.db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable(f"GDS unreadable: {str(error).splitlines()[0]}")
-
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise Unreadable(f"GDS needs one top cell, found {len(tops)} ({names})")
-
+def read_flat(path):
+    layout, top = read_top(path)
     grid = Fraction(GRID_UM) / Fraction(str(layout.dbu))
     if grid.denominator != 1:
         raise Unreadable(f"GDS database unit {layout.dbu} um does not hold the {GRID_UM} um grid exactly")
 
-    top = tops[0]
     top.flatten(-1, True)
     return layout, top, int(grid)
 
@@ -445,7 +422,7 @@ def judge(path, cells):
     description_path = os.path.join(cells, f"{stem}.toml")
     title = path
     try:
-        layout, top, grid = read_top(path)
+        layout, top, grid = read_flat(path)
         title = f"{path} (top cell {top.name})"
         description = read_description(description_path)
         kind = description["kind"]

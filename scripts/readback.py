@@ -8,6 +8,8 @@ from fractions import Fraction
 
 import klayout.db
 
+from gds_top import Unreadable, count, read_top
+
 # LAYERS
 TOPMETAL2 = (134, 0)
 TOPVIA2 = (133, 0)
@@ -26,12 +28,8 @@ GRID_UM = "0.005"
 # they join into one cluster, while arrays 1.2 um or more apart stay separate.
 CLUSTER_REACH_UM = "0.6"
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 FIGURES = ("s", "w", "dout", "n")
 
-
-class Unreadable(Exception):
-    pass
 
 
 class Report:
@@ -44,34 +42,13 @@ class Report:
         self.lines.append(f"  {check:<9}{subject:<10}{'pass' if passed else 'fail'}  {text}")
 
 
-def count(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
-
-
 # READ
-def read_top(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no such GDS")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise Unreadable("GDS unreadable: no HEADER record at the start")
-
-    layout = klayout.db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable(f"GDS unreadable: {str(error).splitlines()[0]}")
-
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise Unreadable(f"GDS needs one top cell, found {len(tops)} ({names})")
-
+def read_flat(path):
+    layout, top = read_top(path)
     dbu = Fraction(str(layout.dbu))
     if (Fraction(GRID_UM) / dbu).denominator != 1:
         raise Unreadable(f"GDS database unit {layout.dbu} um does not hold the {GRID_UM} um grid exactly")
 
-    top = tops[0]
     top.flatten(-1, True)
     return layout, top, dbu
 
@@ -247,7 +224,7 @@ def judge(path, cells):
     report = Report()
     title = path
     try:
-        layout, top, dbu = read_top(path)
+        layout, top, dbu = read_flat(path)
         title = f"{path} (top cell {top.name})"
         figures = read_description(os.path.join(cells, f"{top.name}.toml"), top.name)
 

@@ -5,6 +5,8 @@ from bisect import bisect_left, bisect_right
 
 import klayout.db
 
+from gds_top import Unreadable, count, read_top
+
 # LAYERS
 # Layer and datatype of each drawing layer in the kit's layer map.
 LAYERS = {
@@ -49,13 +51,9 @@ TIE_REACH = 20.0
 # it falls at most 1.5 nm short of the circle, which errs toward failing.
 CIRCLE_SIDES = 256
 
-GDS_HEADER = b"\x00\x06\x00\x02"
 SIDES = ("up", "down", "left", "right")
 FACING = {"up": "down", "down": "up", "left": "right", "right": "left"}
 
-
-class Unreadable(Exception):
-    pass
 
 
 class Verdict:
@@ -67,26 +65,6 @@ class Verdict:
 
 
 # READ
-def read_top(path):
-    if not os.path.isfile(path):
-        raise Unreadable("no such file")
-    with open(path, "rb") as stream:
-        if stream.read(4) != GDS_HEADER:
-            raise Unreadable("not a GDS stream (no HEADER record at the start)")
-
-    layout = klayout.db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise Unreadable(str(error).splitlines()[0])
-
-    tops = list(layout.top_cells())
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise Unreadable(f"needs one top cell, found {len(tops)} ({names})")
-    return layout, tops[0]
-
-
 def to_dbu(layout, value_um):
     dbu = round(value_um / layout.dbu)
     if abs(dbu * layout.dbu - value_um) > 1e-9:
@@ -99,10 +77,6 @@ def layer_region(layout, top, name):
     if index is None:
         return klayout.db.Region()
     return klayout.db.Region(top.begin_shapes_rec(index)).merged()
-
-
-def count(number, noun):
-    return f"{number} {noun}" if number == 1 else f"{number} {noun}s"
 
 
 def um(value, layout):
