@@ -2,9 +2,13 @@ CARGO ?= cargo
 PYTHON_EXE ?= python3
 PIPLOOM := target/release/piploom
 DESCRIPTIONS := $(wildcard cells/*.toml)
+# A block has no layout walk yet, so only the netlist takes it.
+BLOCKS := $(shell grep -l '^kind = "block"' cells/*.toml)
+DRAWN := $(filter-out $(BLOCKS),$(DESCRIPTIONS))
 CELLS := $(notdir $(basename $(DESCRIPTIONS)))
-GDS := $(CELLS:%=build/gds/%.gds)
-LEF := $(CELLS:%=build/lef/%.lef)
+DRAWN_CELLS := $(notdir $(basename $(DRAWN)))
+GDS := $(DRAWN_CELLS:%=build/gds/%.gds)
+LEF := $(DRAWN_CELLS:%=build/lef/%.lef)
 SPICE := $(CELLS:%=build/spice/%.spice)
 SPIRALS := $(wildcard cells/spiral_*.toml)
 EXTRACTED := $(notdir $(basename $(SPIRALS)))
@@ -12,7 +16,7 @@ EXTRACTED := $(EXTRACTED:%=build/lumped/%.spice)
 FIGURES := $(EXTRACTED:build/lumped/%.spice=build/figures/%.txt)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test tables size signoff clean
+.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test tables size compare compare-test ota-post-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
@@ -25,11 +29,12 @@ $(PIPLOOM): $(SOURCES)
 
 # One process writes each view of the whole library. It refuses a description
 # whose file is not named after its cell, so no two can share a cell's files.
-$(GDS) &: $(DESCRIPTIONS) $(PIPLOOM)
-	$(PIPLOOM) layout $(DESCRIPTIONS) build/gds
+# The netlist takes the blocks too, which it checks against the other cells.
+$(GDS) &: $(DRAWN) $(PIPLOOM)
+	$(PIPLOOM) layout $(DRAWN) build/gds
 
-$(LEF) &: $(DESCRIPTIONS) $(PIPLOOM)
-	$(PIPLOOM) lef $(DESCRIPTIONS) build/lef
+$(LEF) &: $(DRAWN) $(PIPLOOM)
+	$(PIPLOOM) lef $(DRAWN) build/lef
 
 $(SPICE) &: $(DESCRIPTIONS) $(PIPLOOM)
 	$(PIPLOOM) netlist $(DESCRIPTIONS) build/spice
@@ -122,10 +127,25 @@ peer-test:
 tables-test:
 	$(PYTHON_EXE) tests/cut_tables_test.py
 
+# The transconductor's schematic against piploom's netlist of it, device by
+# device, by netgen. SCHEMATIC may also be a netlist written from the schematic.
+SCHEMATIC ?= xschem/ota_fd.sch
+BLOCK_NETLIST ?= build/spice/ota_fd.spice
+
+compare: views
+	bash scripts/compare.sh $(SCHEMATIC) $(BLOCK_NETLIST) build/compare/ota_fd
+
+# The HD3 and settling figures of the ota benches, against hand-built inputs
+ota-post-test:
+	$(PYTHON_EXE) tests/ota_post_test.py
+
+compare-test: views
+	$(PYTHON_EXE) tests/compare_test.py $(BLOCK_NETLIST)
+
 signoff: views build/figures/spirals.md
 	signoff run signoff/piploom.toml
 
-check: test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test build/figures/spirals.md
+check: test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test compare compare-test ota-post-test build/figures/spirals.md
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

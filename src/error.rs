@@ -21,6 +21,7 @@ pub enum Error {
     Geometry { key: &'static str, value: f64, rule: String },
     Lumped { input: &'static str, value: f64 },
     Figure { figure: String, reason: String },
+    Block { file: String, block: String, error: Box<Error> },
 }
 
 impl Error {
@@ -44,6 +45,7 @@ impl Error {
             Error::Under { key, value, rule, minimum, .. } => Error::Under { file: shown, key, value, rule, minimum },
             Error::Over { key, value, rule, maximum, .. } => Error::Over { file: shown, key, value, rule, maximum },
             Error::Size { width, height, maximum, .. } => Error::Size { file: shown, width, height, maximum },
+            Error::Block { block, error, .. } => Error::Block { file: shown, block, error },
             other => other,
         }
     }
@@ -59,6 +61,11 @@ impl Error {
 
     pub fn over(key: &str, value: impl fmt::Display, rule: &str, maximum: impl Into<String>) -> Error {
         Error::Over { file: String::new(), key: key.into(), value: value.to_string(), rule: rule.into(), maximum: maximum.into() }
+    }
+
+    /// The same error, naming the block whose description it refuses.
+    pub fn in_block(self, block: &str) -> Error {
+        Error::Block { file: String::new(), block: block.into(), error: Box::new(self) }
     }
 }
 
@@ -145,6 +152,10 @@ impl fmt::Display for Error {
                 write!(f, "{input} = {} is refused: the lumped network needs a positive finite number", number(*value))
             }
             Error::Figure { figure, reason } => write!(f, "{figure} cannot be worked out ({reason})"),
+            Error::Block { file, block, error } => {
+                prefix(f, file)?;
+                write!(f, "in block {block}, {error}")
+            }
         }
     }
 }

@@ -147,9 +147,17 @@ fn frequency(text: &str) -> Result<f64, String> {
 /// Every description is read and every view made in memory before the folder
 /// is made or a file written, so a refused run leaves the folder as it was.
 fn views(paths: &[PathBuf], folder: &Path, view: View) -> Result<(), Error> {
-    let descriptions = kinds::load_library(paths)?;
+    // A view of the layout refuses a block before its instances are looked up.
+    let descriptions = kinds::read_library(paths)?;
+    if let View::Gds | View::Lef = view {
+        for (description, path) in descriptions.iter().zip(paths) {
+            description.drawable().map_err(|error| error.in_file(path))?;
+        }
+    }
+    let descriptions = kinds::resolve_blocks(descriptions, paths)?;
+
     let mut files = Vec::with_capacity(descriptions.len());
-    for description in &descriptions {
+    for (description, path) in descriptions.iter().zip(paths) {
         let name = description.name();
         let file = match view {
             View::Gds => (folder.join(format!("{name}.gds")), layout::gds_bytes(&description.layout(), name)?),
@@ -158,7 +166,7 @@ fn views(paths: &[PathBuf], folder: &Path, view: View) -> Result<(), Error> {
             View::Extracted(frequency) => {
                 let text = description.extracted(frequency).ok_or_else(|| {
                     Error::value("kind", name, "only a kind that Magic cannot extract, the spiral, has an extracted netlist of its own")
-                        .in_file(&paths[files.len()])
+                        .in_file(path)
                 })?;
                 (folder.join(format!("{name}.spice")), text.into_bytes())
             }
@@ -197,8 +205,9 @@ fn size(tables: &Path, folder: &Path) -> Result<(), Error> {
         files.push((folder.join(format!("{name}.toml")), text));
     }
     println!(
-        "pair {:.2} um by {:.2} um a side, tails {:.2} um by {:.2} um, loads {:.2} um by {:.2} um, Rdeg {:.0} ohm, mirror unit {:.2} um by {:.2} um",
-        sized.pair.w_um, sized.pair.l_um, sized.tail.w_um, sized.tail.l_um, sized.load.w_um, sized.load.l_um, sized.rdeg, sized.mirror_unit.w_um, sized.mirror_unit.l_um
+        "pair {:.2} um by {:.2} um a side, tails {:.2} um by {:.2} um, loads {:.2} um by {:.2} um, Rdeg {:.0} ohm, switches {:.2} um by {:.2} um, mirror unit {:.2} um by {:.2} um, VTUNE at tt {:.3} V",
+        sized.pair.w_um, sized.pair.l_um, sized.tail.w_um, sized.tail.l_um, sized.load.w_um, sized.load.l_um, sized.rdeg,
+        sized.switch.w_um, sized.switch.l_um, sized.mirror_unit.w_um, sized.mirror_unit.l_um, sized.vtune_tt
     );
     if !sized.skipped.is_empty() {
         println!("corners the tables do not hold, not computed: {}", sized.skipped.join(", "));
@@ -213,6 +222,7 @@ fn size(tables: &Path, folder: &Path) -> Result<(), Error> {
 
 fn report(path: &Path) -> Result<(), Error> {
     let description = kinds::load(path)?;
+    description.drawable().map_err(|error| error.in_file(path))?;
     print!("{}", description.report(&description.layout())?);
     Ok(())
 }

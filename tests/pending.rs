@@ -209,14 +209,19 @@ fn guard_decides_each_ring() {
 
 // FILE DECISIONS
 #[test]
-fn schematic_decides_ota() {
+fn layout_walk_decides_ota() {
     let pending = "unbuilt:cell:ota_fd   the transconductor is not built yet\n";
     let scratch = Scratch::new("ota_absent");
     scratch.write("signoff/pending", pending).write("xschem/gm_tune.sch", "");
     assert!(scratch.stale().is_empty());
 
+    // A block without its layout walk is not yet the cell
+    let scratch = Scratch::new("ota_no_layout");
+    scratch.write("signoff/pending", pending).write("xschem/ota_fd.sch", "").write("cells/ota_fd.toml", "name = \"ota_fd\"\n");
+    assert!(scratch.stale().is_empty());
+
     let scratch = Scratch::new("ota_present");
-    scratch.write("signoff/pending", pending).write("xschem/ota_fd.sch", "");
+    scratch.write("signoff/pending", pending).write("src/kinds/block/layout.rs", "");
     assert_eq!(scratch.stale().len(), 1);
 }
 

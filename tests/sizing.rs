@@ -94,7 +94,7 @@ fn the_sized_pair_matches_a_direct_operating_point() {
     let fingers = (sizing.pair.w_um / 10.0).ceil();
     let finger = sizing.pair.w_um / fingers;
     let (w, l, vgs) = (format!("{finger}"), format!("{}", sizing.pair.l_um), format!("{:.6}", tt.pair.vgs));
-    let fresh = point(&["nmos", "tt", "27", &l, &w, "0.6", &vgs], "sized_pair");
+    let fresh = point(&["nmos", "tt", "27", &l, &w, "0.3", &vgs], "sized_pair");
     near("ID", fresh["id"] * fingers, tt.id, 0.03);
     near("gm", fresh["gm"] * fingers, tt.pair.gm_over_id * tt.id, 0.03);
 }
@@ -137,9 +137,80 @@ fn the_committed_leaf_cells_are_the_sizing_s() {
     }
     let output = Command::new(env!("CARGO_BIN_EXE_piploom")).args(["size", "tables", "cells"]).current_dir(&scratch).output().unwrap();
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-    for cell in ["ota_pair", "ota_rdeg", "ota_tail", "ota_load", "ota_cm_sense"] {
+    for cell in ["ota_pair", "ota_rdeg", "ota_tail", "ota_load", "ota_cm_sense", "ota_cm_tail", "ota_cm_diode", "ota_switch"] {
         let written = std::fs::read_to_string(scratch.join(format!("cells/{cell}.toml"))).unwrap();
         let committed = std::fs::read_to_string(support::root().join(format!("cells/{cell}.toml"))).unwrap();
         assert_eq!(written, committed, "{cell}");
     }
+}
+
+/// ngspice .noise of the sized pair with its Rdeg, tails and loads at tt,
+/// integrated over the band the sizing uses, against the sizing's white
+/// estimate of one transconductor. The run's flicker noise is in the first
+/// and not in the second.
+#[test]
+fn the_noise_estimate_matches_a_noise_run_within_twenty_percent() {
+    let budgets = Budgets::plan();
+    let sizing = sizing::size(&data(), &budgets).unwrap();
+    let tt = &sizing.corners[0];
+    assert_eq!(tt.corner.name, "tt");
+    let bandwidth = 1.11 * 9.8e6;
+
+    // Leaves and deck in a run folder of their own
+    let folder = support::root().join("target/sizing/pair_noise");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let leaves: Vec<String> = ["ota_pair", "ota_rdeg", "ota_switch", "ota_tail", "ota_load", "ota_cm_diode"]
+        .iter()
+        .map(|cell| format!("cells/{cell}.toml"))
+        .collect();
+    let output = Command::new(env!("CARGO_BIN_EXE_piploom"))
+        .arg("netlist")
+        .args(&leaves)
+        .arg(folder.join("spice"))
+        .current_dir(support::root())
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+
+    let kit = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2");
+    let models = kit.join("libs.tech/ngspice/models");
+    std::fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).expect("the kit's .spiceinit");
+    let deck = std::fs::read_to_string(support::root().join("tests/cases/sizing/pair_noise.cir"))
+        .unwrap()
+        .replace("MODELS", &models.display().to_string())
+        .replace("VTUNE_V", &format!("{:.6}", sizing.vtune_tt))
+        .replace("DIODE_A", &format!("{:.6e}", tt.id / sizing::SENSE_RATIO as f64))
+        .replace("BANDWIDTH_HZ", &format!("{bandwidth:.6e}"));
+    std::fs::write(folder.join("deck.cir"), deck).unwrap();
+
+    let run = Command::new("ngspice").args(["-b", "deck.cir"]).env("PDK", "ihp-sg13g2").current_dir(&folder).output().expect("ngspice did not start");
+    let text = String::from_utf8_lossy(&run.stdout);
+    assert!(run.status.success(), "ngspice failed:\n{text}");
+    let line = text.lines().find(|line| line.starts_with("noise inoise_total")).unwrap_or_else(|| panic!("no noise figure:\n{text}"));
+    let simulated: f64 = line.split_whitespace().nth(2).and_then(|word| word.parse().ok()).unwrap_or_else(|| panic!("unparsed {line:?}"));
+
+    near("input-referred noise (V rms)", (tt.noise_density * bandwidth).sqrt(), simulated, 0.20);
+}
+
+/// G rout is bounded by the pair's own gm/gds at a = 0.5, so no pair length
+/// of the tables reaches the plan's 40 dB. Each length is one attempt,
+/// printed with its figure at tt.
+#[test]
+fn no_pair_length_reaches_forty_db_of_g_rout() {
+    let (data, budgets) = (data(), Budgets::plan());
+    let mut best: f64 = f64::MIN;
+    for l_um in data.nmos.lengths() {
+        for w_um in [40.0, 80.0, 120.0, 160.0] {
+            if w_um * l_um < budgets.pair_area {
+                continue;
+            }
+            let Ok(sizing) = sizing::evaluate(&data, &budgets, sizing::Device { w_um, l_um }) else { continue };
+            let tt = &sizing.corners[0];
+            println!("pair {w_um} um by {l_um} um: G rout {:.1} dB at tt, pair gm/gds {:.1}", tt.gain_db, tt.pair.gm_over_gds);
+            assert!(10f64.powf(tt.gain_db / 20.0) <= tt.pair.gm_over_gds, "G rout above the pair's gm/gds");
+            best = best.max(tt.gain_db);
+        }
+    }
+    assert!(best > 20.0 && best < budgets.gain, "best G rout {best:.1} dB");
 }

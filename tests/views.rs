@@ -92,8 +92,18 @@ fn write_views(scratch: &Path) {
     cells.sort();
     assert!(!cells.is_empty(), "cells/ holds no descriptions");
 
+    // A block is netlisted with the whole library and not drawn yet
+    let library: Vec<String> = cells.iter().map(|cell| format!("cells/{cell}")).collect();
     for cell in &cells {
         let description = format!("cells/{cell}");
+        let text = fs::read_to_string(scratch.join(&description)).unwrap();
+        if text.lines().any(|line| line.trim() == "kind = \"block\"") {
+            let mut arguments = vec!["netlist"];
+            arguments.extend(library.iter().map(String::as_str));
+            arguments.push("build/spice");
+            piploom(scratch, &arguments);
+            continue;
+        }
         piploom(scratch, &["layout", &description, "build/gds"]);
         piploom(scratch, &["lef", &description, "build/lef"]);
         piploom(scratch, &["netlist", &description, "build/spice"]);

@@ -73,6 +73,23 @@ fn kind_without_a_netlist_walk_fails() {
 }
 
 #[test]
+fn drawn_kind_without_a_layout_walk_fails() {
+    let folder = copy("no_layout");
+    std::fs::remove_file(folder.join("mos/layout.rs")).unwrap();
+    let error = crossings(&folder).unwrap_err();
+    assert!(error.contains("mos/layout.rs"), "{error}");
+}
+
+#[test]
+fn block_netlist_walk_is_judged_without_a_layout_walk() {
+    let folder = copy("block");
+    append(&folder.join("block/netlist.rs"), "use crate::tiler;");
+    let found = crossings(&folder).unwrap();
+    assert_eq!(found.len(), 1, "{found:?}");
+    assert!(found[0].contains("block/netlist.rs"), "{found:?}");
+}
+
+#[test]
 fn folder_without_kinds_fails() {
     let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("walks_empty");
     let _ = std::fs::remove_dir_all(&folder);

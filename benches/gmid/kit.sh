@@ -30,8 +30,8 @@ device_polarity() {
 
 check_corner() {
     case $1 in
-        tt | ss | ff) ;;
-        *) echo "gmid: unknown corner $1, not tt, ss or ff" >&2; return 1 ;;
+        tt | ss | ff | sf | fs) ;;
+        *) echo "gmid: unknown corner $1, not tt, ss, ff, sf or fs" >&2; return 1 ;;
     esac
 }
 

@@ -5,7 +5,7 @@ cd "$(dirname "$0")/../.."
 source benches/gmid/kit.sh
 
 devices=(nmos pmos)
-corners=(tt ss ff)
+corners=(tt ss ff sf fs)
 temperatures=(-40 27 125)
 # 5 lengths, 2 drain voltages and 121 gate voltages, as sweep.cir steps them
 points=1210

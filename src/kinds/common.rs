@@ -78,6 +78,8 @@ pub const PARALLEL: Limit = Limit { maximum: 8, reason: "the parallel units past
 pub const TAPS: Limit = Limit { maximum: 16, reason: "the taps of a 4-bit trim, one bit more than the filter's TRIM[2:0]" };
 pub const CAP_UNITS: Limit = Limit { maximum: 240, reason: "the units that keep an array of the least unit inside the largest cell" };
 pub const CAP_COLUMNS: Limit = Limit { maximum: 48, reason: "the columns that keep an array of the least unit inside the largest cell" };
+pub const INSTANCES: Limit = Limit { maximum: 80036, reason: "the instances of the least cell that fit side by side inside the largest cell" };
+pub const NETS: Limit = Limit { maximum: 320144, reason: "a net for each of the four ports of the most instances of the least cell" };
 
 pub fn count(key: &str, count: u32, minimum: u32, limit: Limit) -> Result<u32, Error> {
     if count < minimum {
@@ -113,10 +115,17 @@ pub fn name(name: String) -> Result<String, Error> {
 /// Whether a report value names ports, such as the worst tap T1 or the step
 /// T3 to T4.
 pub fn is_port_name(value: &str) -> bool {
-    let port = |word: &str| word.starts_with(|c: char| c.is_ascii_uppercase()) && word.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
     let words: Vec<&str> = value.split(' ').collect();
-    words.iter().enumerate().all(|(index, word)| if index % 2 == 1 { *word == "to" } else { port(word) }) && words.len() % 2 == 1
+    words.iter().enumerate().all(|(index, word)| if index % 2 == 1 { *word == "to" } else { is_port(word) }) && words.len() % 2 == 1
 }
+
+/// Whether a word is a port or net name, an upper-case letter then letters,
+/// digits and underscores.
+pub fn is_port(word: &str) -> bool {
+    word.starts_with(|c: char| c.is_ascii_uppercase()) && word.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+}
+
+pub const PORT_RULE: &str = "a port or net name is [A-Z][A-Za-z0-9_]*, an upper-case letter then letters, digits and underscores";
 
 /// The ring a MOS device must sit in.
 pub fn guard_for(guard: Guard, device: Device) -> Result<(), Error> {

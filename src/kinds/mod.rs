@@ -27,6 +27,11 @@ pub trait Kind: Sized {
     fn extracted(&self, _text: &mut String, _frequency: f64) -> bool {
         false
     }
+
+    /// Refuses a cell whose kind has no layout walk yet.
+    fn drawable(&self) -> Result<(), Error> {
+        Ok(())
+    }
 }
 
 // REGISTRY
@@ -66,6 +71,7 @@ registry! {
     "res_array" => ResArray(res_array::ResArray),
     "cap_array" => CapArray(cap_array::CapArray),
     "spiral" => Spiral(spiral::Spiral),
+    "block" => Block(block::Block),
 }
 
 impl Description {
@@ -77,7 +83,14 @@ impl Description {
         each!(self, description => description.ports())
     }
 
-    /// Every shape of the cell, moved so that its bounding box starts at the origin.
+    /// Refuses a cell whose layout the tiler cannot draw yet, before a view
+    /// that needs the layout asks for it.
+    pub fn drawable(&self) -> Result<(), Error> {
+        each!(self, description => description.drawable())
+    }
+
+    /// Every shape of the cell, moved so that its bounding box starts at the
+    /// origin. Panics on a cell that `drawable` refuses.
     pub fn layout(&self) -> Cell {
         let mut cell = each!(self, description => description.layout());
         cell.normalise();
@@ -114,8 +127,12 @@ impl Description {
         Ok(text)
     }
 
-    /// Refuses a cell wider or taller than the largest cell.
+    /// Refuses a cell wider or taller than the largest cell. A cell without a
+    /// layout has no size to judge yet.
     fn fits(&self) -> Result<(), Error> {
+        if self.drawable().is_err() {
+            return Ok(());
+        }
         let bbox = match self.layout().bounding_box() {
             Some(bbox) => bbox,
             None => return Ok(()),
@@ -184,8 +201,15 @@ pub fn parse(text: &str) -> Result<Description, Error> {
 }
 
 /// The descriptions of a library, each read from a file named after its cell,
-/// so that two descriptions can never write one cell's files.
+/// so that two descriptions can never write one cell's files, with every
+/// block resolved against the others.
 pub fn load_library(paths: &[PathBuf]) -> Result<Vec<Description>, Error> {
+    resolve_blocks(read_library(paths)?, paths)
+}
+
+/// The descriptions of a library, each parsed alone, with its blocks not yet
+/// resolved.
+pub fn read_library(paths: &[PathBuf]) -> Result<Vec<Description>, Error> {
     let mut descriptions: Vec<(Description, &PathBuf)> = Vec::new();
     for path in paths {
         let description = load(path)?;
@@ -202,4 +226,17 @@ pub fn load_library(paths: &[PathBuf]) -> Result<Vec<Description>, Error> {
         descriptions.push((description, path));
     }
     Ok(descriptions.into_iter().map(|(description, _)| description).collect())
+}
+
+/// Checks each block of a library against the other descriptions, which
+/// were read from the paths in the same order, and gives each instance the
+/// ports of its cell.
+pub fn resolve_blocks(mut descriptions: Vec<Description>, paths: &[PathBuf]) -> Result<Vec<Description>, Error> {
+    for (index, path) in paths.iter().enumerate() {
+        if let Description::Block(block) = &descriptions[index] {
+            let resolved = block.resolve(&descriptions).map_err(|error| error.in_file(path))?;
+            descriptions[index] = Description::Block(resolved);
+        }
+    }
+    Ok(descriptions)
 }

@@ -70,8 +70,12 @@ impl Budgets {
 pub const TRANSCONDUCTORS: f64 = 5.0;
 /// Boltzmann's constant, J/K.
 const BOLTZMANN: f64 = 1.380_649e-23;
-/// Channel thermal noise factor of the sized devices, moderate inversion.
-const GAMMA: f64 = 0.7;
+/// Channel thermal noise factors, from ngspice .noise of one device at
+/// 10 MHz and 100 MHz at the tt operating points of the sized pair (0.67 to
+/// 0.69), tail (0.76) and load (1.44 to 1.47). The kit's PMOS model is
+/// twice as noisy as the long-channel 2/3.
+const GAMMA_NMOS: f64 = 0.7;
+const GAMMA_PMOS: f64 = 1.45;
 
 // CORNERS
 /// A corner of the limits file, with the factors by which rppd and cap_cmim
@@ -100,6 +104,10 @@ pub const CORNERS: [Corner; 9] = [
 /// Drift of res_trim from 27 to 125 C in ngspice, per degree, taken as
 /// straight down to -40 C (doc/kinds.md, heads and drift).
 const RES_DRIFT_PER_C: f64 = -0.0167 / 98.0;
+/// cap_cmim's temperature coefficients about 27 C, from the cmim_core model
+/// of the kit's capacitor library.
+const CAP_TC1: f64 = 3.6e-6;
+const CAP_TC2: f64 = 2e-9;
 
 /// The trim's tap ratios, 0.80 to 1.25 of nominal G in eight geometric steps.
 pub fn trim_ratios() -> Vec<f64> {
@@ -125,6 +133,8 @@ pub struct CornerFigures {
     pub source_voltage: f64,
     pub tail_saturation: f64,
     pub supply: f64,
+    /// V^2/Hz, white, input-referred, one transconductor
+    pub noise_density: f64,
     pub noise: f64,
     pub offset_sigma: f64,
     pub hd3: f64,
@@ -141,6 +151,11 @@ pub struct Sizing {
     pub load: Device,
     pub rdeg: f64,
     pub mirror_unit: Device,
+    /// One of the eight switches from a tap of Rdeg to the second source.
+    pub switch: Device,
+    /// The tail's VGS for the pair current at tt, which the tuning loop
+    /// would set.
+    pub vtune_tt: f64,
     pub corners: Vec<CornerFigures>,
     /// Corners the tables do not hold, left out of the figures.
     pub skipped: Vec<&'static str>,
@@ -170,12 +185,28 @@ impl Data {
 /// gm/ID of the tail, the load and the mirror units: moderate inversion,
 /// a saturation voltage near 0.2 V.
 const SOURCE_GM_OVER_ID: f64 = 10.0;
-const SOURCE_L_UM: f64 = 1.0;
+/// Tails and loads take two fingers of the tables' width, one for each
+/// sense tail or diode. A narrower finger of the kit's model carries up to a
+/// quarter less current per width in moderate inversion than the table says.
+const SOURCE_FINGERS: u32 = 2;
+const TAIL_VDS: f64 = 0.3;
 /// Pair widths tried a side. The pair is drawn in fingers of the tables'
 /// reference width, 10 um, in fours for its common centroid, because the
 /// kit's model does not scale a finger's current with its width alone.
 const FINGER_UM: f64 = 10.0;
 const PAIR_FINGERS: [u32; 4] = [4, 8, 12, 16];
+/// The pair's drain sits at VCM and its source 0.2 to 0.3 V below it, so
+/// the tables' lower VDS stands for it. The load's 0.55 V takes the upper.
+const PAIR_VDS: f64 = 0.3;
+const LOAD_VDS: f64 = 0.6;
+/// Pair tail to sense tail and load to sense diode. Each sense pair runs on
+/// one of a tail's two fingers, so the loads mirror the sense diode at 2:1 at
+/// every corner and the sense current follows VTUNE with the pair's.
+pub const SENSE_RATIO: u32 = SOURCE_FINGERS;
+/// Rdeg switches at the shortest length, their channel resistance at most
+/// this share of Rdeg. The trim takes the share out with the replica's.
+const SWITCH_L_UM: f64 = 0.13;
+const SWITCH_SHARE: f64 = 0.02;
 
 impl Sizing {
     /// The worst supply over the corners computed, the figure by which two
@@ -253,6 +284,26 @@ pub fn size(data: &Data, budgets: &Budgets) -> Result<Sizing, Error> {
     best.ok_or_else(|| Error::Figure { figure: "the transconductor's sizing".into(), reason: "no pair length and aspect of the tables reaches G at every corner".into() })
 }
 
+/// A tail or load of SOURCE_FINGERS fingers of the tables' width, at the
+/// length whose gm/ID at tt and 27 C comes nearest SOURCE_GM_OVER_ID for the
+/// largest current.
+fn source(table: &Table, vds: f64, worst_id: f64) -> Result<Device, Error> {
+    let w_um = SOURCE_FINGERS as f64 * FINGER_UM;
+    let mut best: Option<(f64, f64)> = None;
+    for l_um in table.lengths() {
+        let Some(point) = table.curve("tt", 27.0, l_um, vds)?.at_id_over_w(worst_id * 1e6 / w_um) else { continue };
+        let distance = (point.gm_over_id - SOURCE_GM_OVER_ID).abs();
+        if best.map_or(true, |(_, nearest)| distance < nearest) {
+            best = Some((l_um, distance));
+        }
+    }
+    let (l_um, _) = best.ok_or_else(|| Error::Figure {
+        figure: "a current source".into(),
+        reason: format!("no length of the tables carries {:.1} uA in {w_um} um", worst_id * 1e6),
+    })?;
+    Ok(Device { w_um, l_um })
+}
+
 /// The figures of one pair at every corner the tables hold.
 pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, Error> {
     let rdeg = 2.0 * budgets.degeneration / budgets.g;
@@ -263,7 +314,7 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
     let mut corners = Vec::new();
     let mut skipped = Vec::new();
     for corner in CORNERS {
-        let Ok(curve) = data.nmos.curve(corner.mos, corner.temp_c, pair.l_um, 0.6) else {
+        let Ok(curve) = data.nmos.curve(corner.mos, corner.temp_c, pair.l_um, PAIR_VDS) else {
             skipped.push(corner.name);
             continue;
         };
@@ -274,18 +325,11 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
         worst_id = worst_id.max(point.id_over_w * pair.w_um * 1e-6);
         corners.push((corner, point));
     }
-    let tail_curve = data.nmos.curve("tt", 27.0, SOURCE_L_UM, 0.3)?;
-    let load_curve = data.pmos.curve("tt", 27.0, SOURCE_L_UM, 0.6)?;
-    let density = |curve: &tables::Curve| {
-        curve
-            .points
-            .iter()
-            .min_by(|a, b| (a.gm_over_id - SOURCE_GM_OVER_ID).abs().total_cmp(&(b.gm_over_id - SOURCE_GM_OVER_ID).abs()))
-            .map(|point| point.id_over_w)
-            .unwrap_or(1.0)
-    };
-    let tail = Device { w_um: worst_id * 1e6 / density(tail_curve), l_um: SOURCE_L_UM };
-    let load = Device { w_um: worst_id * 1e6 / density(load_curve), l_um: SOURCE_L_UM };
+    // Tails and loads in whole fingers of the tables' width, at the length
+    // that puts gm/ID nearest its target for the largest current.
+    let tail = source(&data.nmos, TAIL_VDS, worst_id)?;
+    let load = source(&data.pmos, LOAD_VDS, worst_id)?;
+    let tail_curve = data.nmos.curve("tt", 27.0, tail.l_um, TAIL_VDS)?;
 
     // The 1:4 target mirror's unit, sized for its ratio error at 3 sigma.
     let (vt_unit, beta_unit) = data.nmos_mismatch.sigmas(1.0, 1.0);
@@ -296,6 +340,27 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
     }
     let mirror_unit = Device { w_um: mirror_area.sqrt() * 2.0, l_um: mirror_area.sqrt() / 2.0 };
 
+    // Switches: by the square law a channel's conductance near zero VDS is the
+    // saturation gm at the same VGS. The body effect is left to the benches.
+    let mut switch_w: f64 = 0.0;
+    for (corner, point) in &corners {
+        let source = budgets.vcm - point.vgs;
+        let curve = data.nmos.curve(corner.mos, corner.temp_c, SWITCH_L_UM, PAIR_VDS)?;
+        let on = curve.at_vgs(budgets.vdd - source).ok_or_else(|| Error::Figure {
+            figure: format!("the Rdeg switch at {}", corner.name),
+            reason: format!("VGS {:.3} V lies outside the sweep", budgets.vdd - source),
+        })?;
+        switch_w = switch_w.max(1e6 / (SWITCH_SHARE * rdeg * on.gm_over_w()));
+    }
+    let switch = Device { w_um: switch_w, l_um: SWITCH_L_UM };
+
+    // VTUNE at tt, the tail's VGS for the pair current there.
+    let tt_id = corners.iter().find(|(corner, _)| corner.name == "tt").map_or(worst_id, |(_, point)| point.id_over_w * pair.w_um * 1e-6);
+    let vtune_tt = tail_curve.at_id_over_w(tt_id * 1e6 / tail.w_um).map(|point| point.vgs).ok_or_else(|| Error::Figure {
+        figure: "VTUNE at tt".into(),
+        reason: format!("{:.2} uA/um lies outside the tail's sweep", tt_id * 1e6 / tail.w_um),
+    })?;
+
     let mut figures = Vec::new();
     for (corner, point) in corners {
         let id = point.id_over_w * pair.w_um * 1e-6;
@@ -303,23 +368,40 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
         let temperature = corner.temp_c + 273.15;
         let x = gm * rdeg / 2.0;
 
+        // Tail and load at this corner
+        let operating = |table: &Table, device: Device, vds: f64| -> Result<Point, Error> {
+            let curve = table.curve(corner.mos, corner.temp_c, device.l_um, vds)?;
+            curve.at_id_over_w(id * 1e6 / device.w_um).ok_or_else(|| Error::Figure {
+                figure: format!("a current source's operating point at {}", corner.name),
+                reason: format!("{:.3} uA/um lies outside the sweep", id * 1e6 / device.w_um),
+            })
+        };
+        let tail_point = operating(&data.nmos, tail, TAIL_VDS)?;
+        let load_point = operating(&data.pmos, load, LOAD_VDS)?;
+        let gm_tail = tail_point.gm_over_id * id;
+        let gm_load = load_point.gm_over_id * id;
+
         // Headroom: the pair's source against the tail's saturation voltage.
         let source_voltage = budgets.vcm - point.vgs;
-        let tail_saturation = 2.0 / SOURCE_GM_OVER_ID;
+        let tail_saturation = 2.0 / tail_point.gm_over_id;
 
-        // Supply: every transconductor's two tails, its common-mode sense
-        // pair at IBIAS, and the reference and replica target branches.
-        let supply = TRANSCONDUCTORS * (2.0 * id + budgets.ibias) + 5.0 * budgets.ibias;
+        // Supply: every transconductor's two tails and its two sense tails,
+        // and the reference and replica target branches.
+        let supply = TRANSCONDUCTORS * 2.0 * id * (1.0 + 1.0 / SENSE_RATIO as f64) + 5.0 * budgets.ibias;
 
-        // Noise, input-referred over the band: each half's pair channel,
-        // degeneration and load, times two halves, over the filter's noise
-        // bandwidth, and the four transconductors that the plan's 16 kT/C2
-        // stands for, scaled by this transconductor's excess over one.
+        // Noise density, input-referred: both pair channels, Rdeg, both loads,
+        // and both tails, of which x / (1 + x) of each reaches the outputs
+        // differentially through Rdeg.
         let g_half = gm / (1.0 + x);
-        let gm_load = SOURCE_GM_OVER_ID * id;
-        let density = 2.0 * 4.0 * BOLTZMANN * temperature * (GAMMA / gm + rdeg / 2.0 + GAMMA * gm_load / (g_half * g_half));
+        let tail_share = (x / (1.0 + x)).powi(2);
+        let noise_density = 2.0 * 4.0 * BOLTZMANN * temperature
+            * (GAMMA_NMOS / gm + rdeg / 2.0 + (GAMMA_PMOS * gm_load + GAMMA_NMOS * tail_share * gm_tail) / (g_half * g_half));
+
+        // Noise over the band: the filter's noise bandwidth, and the four
+        // transconductors that the plan's 16 kT/C2 stands for, scaled by this
+        // transconductor's excess over one.
         let bandwidth = 1.11 * 9.8e6;
-        let noise = (2.0 * density * bandwidth).sqrt();
+        let noise = (2.0 * noise_density * bandwidth).sqrt();
 
         // Offset: pair threshold and current factor, and the load's threshold
         // referred to the input; the output takes sqrt(2) of one.
@@ -343,8 +425,7 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
         // DC gain of one transconductor: G times the pair's degenerated output
         // resistance beside the load's.
         let pair_out = point.gm_over_gds / gm * (1.0 + x);
-        let load_point = load_curve.at_id_over_w(id * 1e6 / load.w_um).map_or(SOURCE_GM_OVER_ID * 10.0, |p| p.gm_over_gds);
-        let load_out = load_point / gm_load;
+        let load_out = load_point.gm_over_gds / gm_load;
         let rout = pair_out * load_out / (pair_out + load_out);
         let gain_db = 20.0 * (budgets.g * corner.cap * rout).log10();
 
@@ -357,7 +438,8 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
             .enumerate()
             .min_by(|a, b| ((untrimmed * a.1 / 9.8e6) - 1.0).abs().total_cmp(&((untrimmed * b.1 / 9.8e6) - 1.0).abs()))
             .expect("eight codes");
-        let drift = 1.0 + RES_DRIFT_PER_C * (corner.temp_c - 27.0);
+        let delta = corner.temp_c - 27.0;
+        let drift = (1.0 + RES_DRIFT_PER_C * delta) * (1.0 + CAP_TC1 * delta + CAP_TC2 * delta * delta);
         let fc_after_trim = untrimmed * ratio / drift;
 
         figures.push(CornerFigures {
@@ -367,6 +449,7 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
             source_voltage,
             tail_saturation,
             supply,
+            noise_density,
             noise,
             offset_sigma,
             hd3,
@@ -379,7 +462,7 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
     if figures.is_empty() {
         return Err(Error::Figure { figure: "the transconductor's figures".into(), reason: "the tables hold none of the corners".into() });
     }
-    Ok(Sizing { pair, tail, load, rdeg, mirror_unit, corners: figures, skipped })
+    Ok(Sizing { pair, tail, load, rdeg, mirror_unit, switch, vtune_tt, corners: figures, skipped })
 }
 
 // PRINTING
@@ -442,14 +525,17 @@ pub fn descriptions(sizing: &Sizing, command: &str) -> Vec<(String, String)> {
         head("ota_rdeg")
     );
 
-    let source = |name: &str, device: &str, guard: &str, width: f64| {
-        let (fingers, finger_w) = split(width, 5.0, 2);
+    // Sense tails and diodes take whole fingers of the tails and loads.
+    let mos = |name: &str, device: &str, guard: &str, fingers: u32, finger_w: f64, l_um: f64| {
         format!(
             "{}kind = \"mos\"\ndevice = \"{device}\"\nfinger_w = {finger_w}\nl = {}\nfingers = {fingers}\ndummies = 1\nguard = \"{guard}\"\n",
             head(name),
-            grid(SOURCE_L_UM)
+            grid(l_um)
         )
     };
+    let (tail_fingers, tail_finger_w) = split(sizing.tail.w_um, FINGER_UM, SENSE_RATIO);
+    let (load_fingers, load_finger_w) = split(sizing.load.w_um, FINGER_UM, SENSE_RATIO);
+    let (switch_fingers, switch_finger_w) = split(sizing.switch.w_um, 5.0, 1);
     let sense = format!(
         "{}kind = \"diff_pair\"\ndevice = \"sg13_lv_nmos\"\nfinger_w = 2.0\nl = 1.0\nfingers = 4\npattern = \"interdigitated\"\nsources = \"common\"\ndummies = 1\nguard = \"substrate\"\n",
         head("ota_cm_sense")
@@ -457,8 +543,11 @@ pub fn descriptions(sizing: &Sizing, command: &str) -> Vec<(String, String)> {
     vec![
         ("ota_pair".into(), pair),
         ("ota_rdeg".into(), rdeg),
-        ("ota_tail".into(), source("ota_tail", "sg13_lv_nmos", "substrate", sizing.tail.w_um)),
-        ("ota_load".into(), source("ota_load", "sg13_lv_pmos", "nwell", sizing.load.w_um)),
+        ("ota_tail".into(), mos("ota_tail", "sg13_lv_nmos", "substrate", tail_fingers, tail_finger_w, sizing.tail.l_um)),
+        ("ota_load".into(), mos("ota_load", "sg13_lv_pmos", "nwell", load_fingers, load_finger_w, sizing.load.l_um)),
         ("ota_cm_sense".into(), sense),
+        ("ota_cm_tail".into(), mos("ota_cm_tail", "sg13_lv_nmos", "substrate", tail_fingers / SENSE_RATIO, tail_finger_w, sizing.tail.l_um)),
+        ("ota_cm_diode".into(), mos("ota_cm_diode", "sg13_lv_pmos", "nwell", load_fingers / SENSE_RATIO, load_finger_w, sizing.load.l_um)),
+        ("ota_switch".into(), mos("ota_switch", "sg13_lv_nmos", "substrate", switch_fingers, switch_finger_w, SWITCH_L_UM)),
     ]
 }

@@ -51,7 +51,9 @@ const DECISIONS: &[(&str, Evidence)] = &[
     ("cell:cap_array", Evidence::Kind("cap_array")),
     ("cell:res_array", Evidence::Kind("res_array")),
     ("cell:spiral", Evidence::Kind("spiral")),
-    ("cell:ota_fd", Evidence::Files(&["cells/ota_fd.toml", "xschem/ota_fd.sch"])),
+    // The block and its schematic come first, and its layout with the block
+    // kind's layout walk.
+    ("cell:ota_fd", Evidence::Files(&["src/kinds/block/layout.rs"])),
     ("cell:gm_tune", Evidence::Files(&["cells/gm_tune.toml", "xschem/gm_tune.sch"])),
     ("cell:gmc_lpf", Evidence::Files(&["cells/gmc_lpf.toml", "xschem/gmc_lpf.sch"])),
     ("tool:netlister", Evidence::Files(&["src/netlist/mod.rs"])),
@@ -64,9 +66,9 @@ const DECISIONS: &[(&str, Evidence)] = &[
     ("check:gds_readback", Evidence::Files(&["scripts/readback.py"])),
     ("check:inductor_peer", Evidence::Files(&["scripts/peer.py"])),
     ("check:rule_script", Evidence::Files(&["scripts/rules.py"])),
-    ("check:schematic_compare", Evidence::Files(&["scripts/schematic_compare.sh"])),
+    ("check:schematic_compare", Evidence::Files(&["scripts/compare.sh"])),
     ("code:gmid_sizing", Evidence::Files(&["src/sizing/mod.rs"])),
-    ("view:xschem_schematic", Evidence::Files(&["xschem/ota_fd.sch"])),
+    ("view:xschem_schematic", Evidence::Files(&["xschem/gmc_lpf.sch"])),
     ("view:symbol", Evidence::Files(&["xschem/gmc_lpf.sym"])),
     ("view:lef", Evidence::Files(&["cells/gmc_lpf.toml"])),
     ("view:verilog_a", Evidence::Files(&["models/gmc_lpf.va"])),

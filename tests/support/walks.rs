@@ -4,9 +4,14 @@ use std::path::Path;
 /// netlist walk names neither the layout nor the tiler.
 const FORBIDDEN: [(&str, &[&str]); 2] = [("layout.rs", &["netlist"]), ("netlist.rs", &["layout", "tiler"])];
 
+/// Kinds whose layout walk is not written yet. The block's comes with the
+/// transconductor's layout, and until then piploom refuses to draw a block.
+const UNDRAWN: [&str; 1] = ["block"];
+
 /// Every line of a kind's walks that names the other walk, as
 /// `FILE:LINE: TEXT`. A kinds folder that holds no kind, or a kind without
-/// both walks, cannot be judged and is an error.
+/// both walks other than one of UNDRAWN without its layout walk, cannot be
+/// judged and is an error.
 pub fn crossings(kinds: &Path) -> Result<Vec<String>, String> {
     let entries = std::fs::read_dir(kinds).map_err(|e| format!("{}: {e}", kinds.display()))?;
     let mut folders: Vec<_> = entries.filter_map(|entry| entry.ok()).map(|entry| entry.path()).filter(|path| path.is_dir()).collect();
@@ -19,6 +24,10 @@ pub fn crossings(kinds: &Path) -> Result<Vec<String>, String> {
     for folder in &folders {
         for (walk, words) in FORBIDDEN {
             let path = folder.join(walk);
+            let undrawn = folder.file_name().is_some_and(|name| UNDRAWN.iter().any(|kind| name == *kind));
+            if walk == "layout.rs" && undrawn && !path.exists() {
+                continue;
+            }
             let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: {e}", path.display()))?;
             for (index, line) in text.lines().enumerate() {
                 if words.iter().any(|word| names(line, word)) {

@@ -1,0 +1,19 @@
+name = "net_case_twice"
+kind = "block"
+ports = ["D1", "D2", "G", "S", "Nb"]
+
+[[instance]]
+name = "left"
+cell = "nmos_unit"
+
+[[instance]]
+name = "right"
+cell = "nmos_unit"
+
+[nets]
+D1 = ["left.D"]
+D2 = ["right.D"]
+G = ["left.G", "right.G"]
+S = ["left.S"]
+NB = ["left.B", "right.B"]
+Nb = ["right.S"]

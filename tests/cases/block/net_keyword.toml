@@ -1,0 +1,18 @@
+name = "net_keyword"
+kind = "block"
+ports = ["D1", "D2", "G", "S"]
+
+[[instance]]
+name = "left"
+cell = "nmos_unit"
+
+[[instance]]
+name = "right"
+cell = "nmos_unit"
+
+[nets]
+D1 = ["left.D"]
+D2 = ["right.D"]
+G = ["left.G", "right.G"]
+S = ["left.S", "right.S"]
+GND = ["left.B", "right.B"]

@@ -1,0 +1,17 @@
+name = "within_net_twice"
+kind = "block"
+ports = ["D1", "D2", "G", "S"]
+
+[[instance]]
+name = "left"
+cell = "nmos_unit"
+
+[[instance]]
+name = "right"
+cell = "nmos_unit"
+
+[nets]
+D1 = ["left.D"]
+D2 = ["right.D"]
+G = ["left.G", "right.G", "left.G"]
+S = ["left.S", "left.B", "right.S", "right.B"]

@@ -40,9 +40,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `cap_c1c2` | `cap_array` | `cap_cmim`, 24 units of 11.13 um by 11.13 um in 6 columns and 4 rows, one ring of dummies, C1 = 3.00 pF and C2 = 1.50 pF floating (the filter's integrating capacitors) | 130.21 by 100.14 |
 | `ota_pair` | `diff_pair` | NMOS, common centroid, split sources, the sized input pair of ota_fd, written by `piploom size tables cells` (`doc/ota_fd.md`) | 40.91 by 32.28 |
 | `ota_rdeg` | `res_array` | Rdeg of ota_fd, tapped like res_trim, written by `piploom size tables cells` (`doc/ota_fd.md`) | 229.66 by 10.52 |
-| `ota_tail` | `mos` | NMOS tail source of ota_fd, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.68 by 8.37 |
-| `ota_load` | `mos` | PMOS load source of ota_fd, written by `piploom size tables cells` (`doc/ota_fd.md`) | 14.22 by 10.20 |
+| `ota_tail` | `mos` | NMOS tail source of ota_fd, written by `piploom size tables cells` (`doc/ota_fd.md`) | 11.68 by 14.97 |
+| `ota_load` | `mos` | PMOS load source of ota_fd, written by `piploom size tables cells` (`doc/ota_fd.md`) | 8.70 by 15.39 |
 | `ota_cm_sense` | `diff_pair` | NMOS common-mode sense pair of ota_fd, written by `piploom size tables cells` (`doc/ota_fd.md`) | 15.96 by 8.17 |
+| `ota_cm_tail` | `mos` | NMOS tail of a sense pair, one finger of `ota_tail`, written by `piploom size tables cells` (`doc/ota_fd.md`) | 9.81 by 14.97 |
+| `ota_cm_diode` | `mos` | PMOS diode of the common-mode loop, one finger of `ota_load`, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.83 by 15.39 |
+| `ota_switch` | `mos` | NMOS switch from an Rdeg tap to the source, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.26 by 9.69 |
 | `spiral_g01` | `spiral` | 3 turns, w 15 um, s 3 um, dout 145 um, Ls 0.9348 nH, Rs 1.4790 ohm at 1 GHz | 156.86 by 158.86 |
 | `spiral_g02` | `spiral` | 6 turns, w 5 um, s 2 um, dout 300 um, Ls 18.9774 nH, Rs 23.0836 ohm at 1 GHz | 311.86 by 313.86 |
 | `spiral_g03` | `spiral` | 3 turns, w 5 um, s 5 um, dout 100 um, Ls 0.9424 nH, Rs 3.7168 ohm at 1 GHz | 111.86 by 113.86 |

@@ -1,13 +1,13 @@
 # Cell kinds
 
-A description names one of five kinds, `mos`, `diff_pair`, `cascode_mirror`, `res_array` and `cap_array`. The kind fixes the keys the description takes, the ports of the cell in subcircuit order, how the tiler draws it and what `piploom report` prints for it. This note gives these kind by kind, after the keys and the port that every kind shares.
+A description names one of seven kinds, `mos`, `diff_pair`, `cascode_mirror`, `res_array`, `cap_array`, `spiral` and `block`. The kind fixes the keys the description takes, the ports of the cell in subcircuit order, how the tiler draws it and what `piploom report` prints for it. This note gives these kind by kind, after the keys and the port that every kind shares.
 
 ## Every kind
 
 | key | meaning | unit | allowed |
 |---|---|---|---|
 | `name` | cell name, used for the GDS top cell, the LEF macro, the subcircuit and the stem of each view's file | | `[a-z][a-z0-9_]*`, at most 64 characters, not a device, model or symbol name of the kit, nor an ngspice keyword |
-| `kind` | the kind | | `mos`, `diff_pair`, `cascode_mirror`, `res_array` or `cap_array` |
+| `kind` | the kind | | `mos`, `diff_pair`, `cascode_mirror`, `res_array`, `cap_array`, `spiral` or `block` |
 | `kit` | the process kit, the only optional key | | `ihp-sg13g2` |
 | `guard` | the ring around the cell | | `substrate` or `nwell`, as each kind states |
 
@@ -30,10 +30,14 @@ Each count's maximum is in its kind's table of keys. The reasons are these.
 | `parallel` | `res_array` | past it one wider unit gives the same with fewer heads |
 | `taps` | `res_array` | a 4-bit trim, one bit more than the filter's TRIM[2:0] |
 | `c2_units`, `columns` | `cap_array` | keep an array of the least unit inside the largest cell |
+| `instance` | `block` | the instances of the least cell that fit side by side inside the largest cell |
+| `nets` | `block` | a net for each of the four ports of that many instances of the least cell |
 
 The inductor models take at most 125 turns, the most that the largest cell holds at the least TopMetal2 pitch of TM2.a and TM2.b (2 um and 2 um), and no length over 1000 um. `piploom inductors` takes Rs at up to 100 GHz, a decade above the RF group's bands.
 
-The last port of every cell is B, the guard ring. It is the substrate for NMOS and rppd and the n-well for PMOS.
+The least cell we draw is a `mos` of one NMOS finger 0.3 um by 0.13 um without dummies, 2.670 um by 4.670 um (`tests/cases/block/least.toml`). 374 by 214 of them, 80036, fit inside the largest cell, and with four ports each they make at most 320144 nets.
+
+The last port of every cell but a block is B, the guard ring. It is the substrate for NMOS and rppd and the n-well for PMOS.
 
 `piploom report DESCRIPTION` prints what signoff does not compute, a `name = value` line for each figure. Every kind starts with these two lines.
 
@@ -386,3 +390,77 @@ The kit's deck counts TopMetal2 pieces for nr_r and takes d as the core's outer 
 The network is described in `doc/inductor_network.md`. TopMetal1 is 18 mohm/sq and 2 um thick, and a TopVia2 is 1.1 ohm, from the kit's Magic extraction rules. The leads below the turns are left out of Rs.
 
 `rs_of_geometry_3_matches_the_hand_calculation` in `tests/spiral.rs` works Rs of `spiral_g03` by hand, 3.717 ohm. `lumped_cox_against_magic` compares Cox with the capacitance Magic extracts from the drawn `spiral_g03` in `signoff extract`. Cox is 78.24 fF and Magic's 16.85 fF, so ours is 4.64 times Magic's. The fringe term counts both edges of every turn as if it stood alone, while turns 5 um apart under 11.2 um of oxide shield most of each other's fringe. Magic's figure on a straight 900 um line was 71 fF (`tests/inductor_lumped.rs`), so the shielding is the difference.
+
+## block
+
+A cell made of other cells of the library, held by reference. Its netlist calls the subcircuit of each instance and never copies the instance's devices. A block may hold other blocks.
+
+### Keys
+
+```toml
+name = "ota_fd"
+kind = "block"
+ports = ["VDD", "VSS", "VINP", "VINN", "VOUTP", "VOUTN"]
+
+[[instance]]
+name = "pair"
+cell = "ota_pair"
+
+[[instance]]
+name = "load_a"
+cell = "ota_load"
+
+[nets]
+VOUTP = ["pair.DA", "load_a.D"]
+VDD = ["load_a.S", "load_a.B"]
+```
+
+| key | meaning | unit | allowed |
+|---|---|---|---|
+| `ports` | the ports of the block in subcircuit order | | at least one, each `[A-Z][A-Za-z0-9_]*`, not an ngspice keyword, named once |
+| `instance` | one `[[instance]]` table for each instance, in netlist order | | 1 to 80036 |
+| `instance.name` | name of the instance | | the cell name rule of every kind, once in the block |
+| `instance.cell` | the cell the instance calls | | a cell of the library other than the block |
+| `nets` | each net with the list of `instance.PORT` members it joins | | 1 to 320144 nets, named as ports |
+
+Each port of the block is also a net, so it is a key of `[nets]`. A net that is no port of the block is an inner net. The block has no `guard`, and its last port need not be B.
+
+### Library
+
+A block is parsed alone and then checked against the other descriptions given to the same command, its library. `piploom netlist` takes a block with every cell it holds, in any order, and blocks that hold blocks. `piploom netlist cells/ota_fd.toml build/spice` alone is refused, naming the first instance whose cell is missing.
+
+### Refusals
+
+Each refusal is one line that names the file and the block, then the key with its value, the instance and the port where they apply, and the rule.
+
+```
+tests/cases/block/across_nets_twice.toml: in block across_nets_twice, nets.S = "left.G" is refused (port G of instance left is named twice, in nets G and S, and each port of an instance joins one net)
+```
+
+- An instance port named in two nets, or twice in one net.
+- An instance port in no net.
+- A member whose port the instance's cell does not have. The message lists the ports the cell has.
+- An instance of a cell that is not in the library, an instance of the block itself, and a cycle of blocks through any number of others. A cycle is refused at the first of its blocks on the command line, with the path around it.
+- Two instances of one name, a block port named twice and a block port with no net.
+- An inner net of fewer than two members, and a port that joins no member.
+- A member that is not `instance.PORT`, or that names no instance of the block.
+- A port or net whose name breaks the rule, or is an ngspice keyword such as GND, which ngspice takes as its ground.
+- Two ports or nets whose names differ only in case. ngspice reads names without case and would join them.
+- More instances or nets than the maxima of the table above.
+
+### Netlist
+
+The subcircuit has the ports of the block in the order of `ports`. One subcircuit call follows for each instance, in the order of the description: `X` and the instance name, the net of each port of the instance's cell in the cell's port order, then the cell. No line carries `m=`. `stage` of `tests/block.rs` holds an input pair, a tail mirror and two loads.
+
+```
+.subckt stage VDD VSS VINP VINN VOUTP VOUTN IBIAS VCASC
+Xpair VOUTP VOUTN VINP VINN SOURCE SOURCE VSS ota_pair
+Xtail IBIAS SOURCE VCASC VSS VSS mirror_nmos
+Xload_a VOUTP VDD VDD VDD nmos_unit
+Xload_b VOUTN VDD VDD VDD nmos_unit
+.ends
+```
+
+### Layout
+
+The layout walk of a block is not built yet. It comes with the transconductor's layout. Until then `piploom layout`, `piploom lef` and `piploom report` refuse a block with one line, before any file is written or figure printed, and `make views` gives the layout and LEF targets every description but the blocks, found by a line `kind = "block"`. The netlist target takes every description.

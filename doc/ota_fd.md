@@ -1,10 +1,25 @@
-# ota_fd sizing
+# ota_fd
 
-The fully differential transconductor of the gm-C filter is an NMOS input pair with split sources, rppd degeneration Rdeg between the two tails, PMOS current-source loads and a common-mode sense pair that drives the load gates ("piploom architecture", Transconductor). This note gives its sizes as `src/sizing/` chooses them from measured device data, and the budgets of the plan at every corner.
+The fully differential transconductor of the gm-C filter ("piploom architecture", Transconductor). An NMOS input pair with split sources carries rppd degeneration Rdeg between its two tails. PMOS current sources load the outputs, and a common-mode loop of two sense pairs sets their gates. The tail gates take VTUNE from the tuning loop, and eight switches pick the Rdeg tap that the trim code selects. This note gives the sizes that `src/sizing/` chooses from measured device data and the budgets of the plan at every corner.
+
+## Circuit
+
+| device | cell | sizes | role |
+|---|---|---|---|
+| input pair | `ota_pair` | 12 fingers of 10 um by 2 um a side, common centroid, split sources | VINP, VINN to VOUTN, VOUTP |
+| Rdeg | `ota_rdeg` | 67 rppd units of 3 um by 0.555 um, taps T0 to T7 from 0.80 to 1.25 of nominal | from the source SA to the selected tap |
+| Rdeg switches | `ota_switch`, eight | 8 fingers of 4.72 um by 0.13 um | tap Tk to the source SB when SELk is high |
+| tails | `ota_tail`, two | 2 fingers of 10 um by 2 um | SA and SB to VSS, gate VTUNE |
+| loads | `ota_load`, two | 2 fingers of 10 um by 1 um, PMOS | VDD to VOUTP and VOUTN, gate CMFB |
+| sense pairs | `ota_cm_sense`, two | 4 fingers of 2 um by 1 um a side | SENSEP and SENSEN against VCM |
+| sense tails | `ota_cm_tail`, two | 1 finger of 10 um by 2 um | one finger of a tail, gate VTUNE |
+| sense diodes | `ota_cm_diode`, two | 1 finger of 10 um by 1 um, PMOS | CMX and CMFB, one finger of a load |
+
+Each sense pair compares one output with VCM. The output sides of both pairs meet at the diode CMX, and the VCM sides at the diode CMFB, which the loads mirror at 2:1. A rise of the output common mode takes current from CMFB, the load gates rise and the loads give less current. A differential output moves both output sides in opposite directions and leaves CMFB alone. Each sense tail is one finger of a tail at the same gate voltage, so the sense current follows the pair current over VTUNE and the corners, and the 2:1 mirror asks no common-mode error to balance the loads against the tails.
 
 ## Device data
 
-We sweep `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice with the kit's cornerMOSlv models at tt, ss and ff and at -40, 27 and 125 C, for L of 0.13, 0.25, 0.5, 1 and 2 um, VDS of 0.3 and 0.6 V and VGS from 0 to 1.2 V in 10 mV steps. The device is one finger 10 um wide. Each point gives gm/ID, ID/W, gm/gds and Cgg/W, Cgg with the overlap capacitances. `benches/gmid/run.sh` writes `tables/gmid_nmos.csv` and `tables/gmid_pmos.csv`, one ngspice run and folder for each device, corner and temperature.
+We sweep `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice with the kit's cornerMOSlv models at tt, ss, ff, sf and fs and at -40, 27 and 125 C, for L of 0.13, 0.25, 0.5, 1 and 2 um, VDS of 0.3 and 0.6 V and VGS from 0 to 1.2 V in 10 mV steps. The device is one finger 10 um wide. Each point gives gm/ID, ID/W, gm/gds and Cgg/W, Cgg with the overlap capacitances. `benches/gmid/run.sh` writes `tables/gmid_nmos.csv` and `tables/gmid_pmos.csv`, one ngspice run and folder for each device, corner and temperature. The sf and fs sweeps were added to the tables of the first run, and the rerun reproduced the tt, ss and ff rows byte for byte.
 
 A Monte Carlo run of the kit's mismatch models, 200 samples at tt and 27 C, gives the threshold and current-factor sigma of one device at four areas. `benches/mismatch/run.sh` writes `tables/mismatch.csv` with the Pelgrom coefficients fitted through the origin.
 
@@ -15,49 +30,56 @@ A Monte Carlo run of the kit's mismatch models, 200 samples at tt and 27 C, give
 
 `make tables` runs both. CI does not. `a_table_point_reruns_within_one_percent` in `tests/sizing.rs` reruns one point (NMOS, tt, 27 C, L 0.5 um, VDS 0.6 V, VGS 0.7 V) and holds ID/W, gm/ID and gm/gds to the table within 1 %.
 
+The kit's model gives a narrow finger less current per width than a 10 um one. At VGS 0.353 V and L 1 um a 3.4 um finger carries 26 % less per um and a 5 um finger 18 % less. So every device that the tables size is drawn in fingers of 10 um. Only the switches, whose width sets a resistance with margin, are not.
+
 ## Sizing
 
 The targets are G = 261 uS, a = G Rdeg / 2 = 0.5, IBIAS = 10 uA and VCM = 0.65 V. Rdeg is then 1 / G and each pair device needs gm = G / (1 - a). The trim keeps fc at 9.8 MHz, so at a corner whose capacitors are 10 % high G must be 10 % high too.
 
-- The pair is tried at every length of the tables, in fingers of 10 um in fours, with at least 16 um2 of gate a side. At each corner the table gives the VGS where gm per width reaches the need, and so ID.
-- Tails and loads are one length of 1 um at gm/ID = 10, sized for the largest pair current of any corner. The 1:4 target mirror's unit is sized for a ratio error of 3.7 % at 3 sigma.
-- Supply counts five transconductors, each with two tails and its sense pair at IBIAS, and five IBIAS of reference and replica target branches.
-- Noise is the pair's channel noise, Rdeg and the loads, input-referred over 1.11 fc, with a channel noise factor of 0.7. Offset takes the pair's threshold and current factor and the loads' threshold, and the output offset is sqrt(2) of one transconductor's. HD3 at 100 mV peak is the square-law estimate (v / vov)^2 / 32 / (1 + gm Rdeg / 2)^3 with vov = 2 / (gm / ID). G rout takes the pair's output resistance raised by its degeneration beside the load's.
-- fc after trim takes the corner's rppd and cap_cmim factors, the trim code nearest 9.8 MHz at 27 C, and res_trim's drift of -1.7 % from 27 to 125 C, taken as straight down to -40 C. cap_cmim's drift is not in it.
+- The pair is tried at every length of the tables, in fingers of 10 um in fours, with at least 16 um2 of gate a side. At each corner the table at VDS 0.3 V gives the VGS where gm per width reaches the need, and so ID. The pair's drain sits at VCM and its source 0.2 to 0.3 V below it.
+- Tails and loads are two fingers of 10 um, one of them the width of a sense tail or diode. Their length is the one whose gm/ID comes nearest 10 at the largest pair current of any corner. VTUNE at tt is the tail's VGS for the pair current at tt.
+- The switches are sized so that their channel resistance is at most 2 % of Rdeg at every corner. By the square law a channel's conductance near zero VDS is the saturation gm at the same VGS, so the table gives it at VGS = VDD less the source voltage. The body effect is left to the benches.
+- The 1:4 target mirror's unit is sized for a ratio error of 3.7 % at 3 sigma.
+- Supply counts five transconductors, each with two tails and two sense tails, and five IBIAS of reference and replica target branches.
+- Noise is the input-referred white density of both pair channels, Rdeg, both loads and both tails, of which x / (1 + x) reaches the outputs through Rdeg (x = gm Rdeg / 2). The channel noise factors come from ngspice `.noise` of one device at 10 and 100 MHz at the tt operating points: 0.67 to 0.69 for the pair, 0.76 for the tail and 1.44 to 1.47 for the PMOS load. We take 0.7 for the NMOS and 1.45 for the PMOS. The band figure integrates the density over 1.11 fc and counts two transconductors' worth, as the plan's 16 kT/C2 does.
+- Offset takes the pair's threshold and current factor and the loads' threshold, and the output offset is sqrt(2) of one transconductor's. HD3 at 100 mV peak is the square-law estimate (v / vov)^2 / 32 / (1 + x)^3 with vov = 2 / (gm / ID). G rout takes the pair's output resistance raised by its degeneration beside the load's.
+- fc after trim takes the corner's rppd and cap_cmim factors, the trim code nearest 9.8 MHz at 27 C, res_trim's drift of -1.7 % from 27 to 125 C taken as straight down to -40 C, and cap_cmim's drift from the TC1 and TC2 of the kit's cmim model (+0.04 % at 125 C). The codes step by 6.59 %, so the trim leaves at most 3.3 % at 27 C.
 - The sizing keeps the candidate with the fewest missed budgets over the corners, then the lowest worst supply.
 
-`piploom size tables cells` printed the following and wrote `cells/ota_pair.toml`, `ota_rdeg.toml`, `ota_tail.toml`, `ota_load.toml` and `ota_cm_sense.toml`.
+`piploom size tables cells` printed the following and wrote the eight leaf descriptions `cells/ota_pair.toml`, `ota_rdeg.toml`, `ota_switch.toml`, `ota_tail.toml`, `ota_load.toml`, `ota_cm_sense.toml`, `ota_cm_tail.toml` and `ota_cm_diode.toml`.
 
 ```
-pair 120.00 um by 2.00 um a side, tails 6.79 um by 1.00 um, loads 28.84 um by 1.00 um, Rdeg 3831 ohm, mirror unit 7.63 um by 1.91 um
+pair 120.00 um by 2.00 um a side, tails 20.00 um by 2.00 um, loads 20.00 um by 1.00 um, Rdeg 3831 ohm, switches 37.77 um by 0.13 um, mirror unit 7.63 um by 1.91 um, VTUNE at tt 0.302 V
 ```
 
-| budget | tt | ss_hot | ss_cold | ff_cold | ff_hot | ss_cold_fast_rc | ff_hot_slow_rc |
-|---|---|---|---|---|---|---|---|
-| pair ID a side (uA) | 21.8 | 36.8 | 18.4 | 14.1 | 27.5 | 14.3 | 35.8 |
-| pair gm/ID (1/V) | 24.0 | 15.6 | 31.4 | 33.4 | 17.1 | 32.9 | 16.0 |
-| source over tail saturation (V) | 0.45 / 0.20 | 0.46 / 0.20 | 0.37 / 0.20 | 0.46 / 0.20 | 0.56 / 0.20 | 0.38 / 0.20 | 0.54 / 0.20 |
-| supply (uA) | 318 | 468 | 284 | 241 | 375 | 243 | 458 |
-| noise estimate (uVrms) | 63 | 79 | 52 | 53 | 79 | 53 | 79 |
-| output offset sigma (mV) | 0.84 | 1.18 | 0.75 | 0.69 | 1.02 | 0.70 | 1.16 |
-| HD3 estimate (dBc) | -45.0 | -53.7 | -41.7 (missed) | -38.0 (missed) | -49.6 | -38.2 (missed) | -53.3 |
-| replica G error, 3 sigma (%) | 3.81 | 3.98 | 3.77 | 3.75 | 3.89 | 3.75 | 3.96 |
-| G rout (dB) | 31.4 (missed) | 29.0 (missed) | 33.2 (missed) | 33.4 (missed) | 29.3 (missed) | 32.8 (missed) | 29.6 (missed) |
-| fc after trim (MHz), code | 10.11, 4 | 9.65, 6 | 9.38, 6 | 9.56, 0 | 9.83, 0 | 9.56, 0 | 9.65, 6 |
+| budget | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs | ss_cold_fast_rc | ff_hot_slow_rc |
+|---|---|---|---|---|---|---|---|---|---|
+| pair ID a side (uA) | 22.1 | 36.9 | 18.8 | 14.4 | 27.7 | 22.2 | 22.0 | 14.6 | 36.1 |
+| pair gm/ID (1/V) | 23.7 | 15.6 | 30.7 | 32.6 | 17.0 | 23.6 | 23.8 | 32.3 | 15.9 |
+| source over tail saturation (V) | 0.45 / 0.14 | 0.45 / 0.23 | 0.37 / 0.11 | 0.45 / 0.10 | 0.55 / 0.20 | 0.43 / 0.14 | 0.46 / 0.14 | 0.37 / 0.10 | 0.53 / 0.22 |
+| supply (uA) | 382 | 603 | 332 | 266 | 466 | 383 | 380 | 269 | 591 |
+| noise estimate (uVrms) | 81 | 93 | 70 | 72 | 96 | 81 | 81 | 72 | 94 |
+| output offset sigma (mV) | 1.01 | 1.06 | 1.01 | 0.98 | 1.04 | 1.02 | 1.01 | 0.98 | 1.08 |
+| HD3 estimate (dBc) | -45.3 | -53.8 | -42.0 (missed) | -38.3 (missed) | -49.7 | -45.3 | -45.2 | -38.6 (missed) | -53.4 |
+| replica G error, 3 sigma (%) | 3.88 | 3.91 | 3.88 | 3.87 | 3.90 | 3.89 | 3.88 | 3.87 | 3.92 |
+| G rout (dB) | 28.5 (missed) | 27.1 (missed) | 29.8 (missed) | 29.8 (missed) | 27.0 (missed) | 28.4 (missed) | 28.7 (missed) | 29.3 (missed) | 27.6 (missed) |
+| fc after trim (MHz), code | 10.11, 4 | 9.65, 6 | 9.38, 6 | 9.56, 0 | 9.83, 0 | 10.11, 4 | 10.11, 4 | 9.56, 0 | 9.65, 6 |
 
-The tables hold no sf and fs sweeps, so those corners are not computed.
+The supply row is one transconductor's share times five plus the reference branches, so the filter's whole budget of 450 uA at tt and 700 uA at the hot corners applies to it.
 
 ## Missed budgets
 
-- G rout is 29 to 33 dB against 40 dB at every corner. Simple PMOS loads at L = 1 um and a pair at L = 2 um do not reach it. Cascoded loads or longer loads are the next step, and the headroom table shows 0.17 to 0.36 V of room above the tail's saturation.
-- HD3 misses -45 dBc at the cold corners, where the pair runs in weak inversion at a gm/ID above 30 and the square-law estimate is least certain.
-
-Both are listed in `signoff/pending` as `miss:sizing_gain` and `miss:sizing_hd3`.
+- **G rout** is 27 to 30 dB against 40 dB at every corner. With a = 0.5 the pair's degenerated output resistance is (1 + x) / gds and G is gm / (1 + x), so G rout can never exceed the pair's own gm/gds, even with ideal loads. The tables give the pair a gm/gds of 13 at L = 0.13 um to 33 at L = 2 um at VDS 0.3 V. The pair's drain sits only 0.2 to 0.25 V above its source, so no cascode fits between VCM at the input and VCM at the output. `no_pair_length_reaches_forty_db_of_g_rout` in `tests/sizing.rs` evaluates 16 pairs, four widths at each length, and the best is 28.7 dB at tt (160 um by 2 um), against 28.5 dB for the chosen pair. The row `miss:sizing_gain` stays. The filter's own DC gain row allows 1 dB, and an error of about 1 / (G rout), 3.8 %, is 0.3 dB.
+- **HD3** misses -45 dBc at ss_cold, ff_cold and ss_cold_fast_rc, where the pair runs near weak inversion at a gm/ID above 30. The square-law estimate is least certain there, and the HD3 bench on the schematic decides. The row `miss:sizing_hd3` lists the figures.
 
 ## Checks
 
-- `the_sized_pair_matches_a_direct_operating_point` runs one 10 um finger of the sized pair at its tt VGS and holds ID and gm, scaled by the fingers, to the sizing within 3 %.
+- `the_sized_pair_matches_a_direct_operating_point` runs one 10 um finger of the sized pair at its tt VGS and VDS 0.3 V and holds ID and gm, scaled by the fingers, to the sizing within 3 %. The last run gave ID 21.99 uA against 22.11 uA and gm 520.7 uS against 523.5 uS.
+- `the_noise_estimate_matches_a_noise_run_within_twenty_percent` runs ngspice `.noise` of the drawn pair, Rdeg at tap T3 with its switch, both tails and both loads at tt, with the outputs held at VCM and their current difference read out. Integrated from 1 kHz to 1.11 fc it gave 62.3 uVrms against the sizing's 57.4 uVrms, 7.9 % under. The run holds the flicker noise that the estimate leaves out.
 - `a_budget_just_past_reach_is_reported_unmet` sets the hot supply budget 0.1 % under the sizing's worst figure and sees it marked, and 0.1 % over and sees it met.
 - `the_better_of_two_lengths_wins_in_either_order` compares a 0.13 um and a 2 um pair in both orders.
 - `bad_tables_fail_with_a_message` feeds the reader a missing column, a garbled number, a NaN, a falling VGS, a short row and a missing file.
-- The noise estimate has no ngspice `.noise` comparison yet.
+- `no_pair_length_reaches_forty_db_of_g_rout` holds G rout under the pair's gm/gds for each of the 16 pairs.
+- `the_committed_leaf_cells_are_the_sizing_s` runs `piploom size` on a copy of the tables and compares all eight descriptions with `cells/` byte for byte.
+
+All eight leaves pass drc, lvs, pex and lef in `signoff run`.
