@@ -71,7 +71,7 @@ The table holds the fourteen faults found in the plan, R1 to R14, each restated 
      - With the input pair at 16 um by 1 um a side (the size of R10), a = 0.5 and G trimmed to about 292 uS at ss and 125 C, each side needs 103 uA. The four transconductors and the replica then draw about 1.03 mA in their tails alone. The replica's low-gate source sits at 0.120 V, under the 137 mV that a tail needs in saturation at 398 K, so the replica stops matching the transconductors at that corner. A pair of 64 um by 1 um a side needs 51 uA a side, with its source at 0.30 V. A bare-device check with the source grounded and 0.5 V across the device, without body effect or compression, gave 74 uA a side for 16 um by 1 um and 37 uA for 64 um by 1 um at gm = 584 uS, ss and 125 C. The fault holds with either figure.
      - Breaks supply_current at ss_hot and ff_hot_slow_rc
      - The offset budget keeps at least 16 um2 of gate a side, at a W/L near 64. The sizing code holds the supply budget at the hot slow-RC corners with the real W/L and checks that every tail is in saturation there.
-     - Not built yet. The sizing code's supply and headroom columns at ss_hot and the supply row at all nine corners will cover it. It stays open as ``unbuilt:code:gmid_sizing`` and ``piploom:spec:supply_current``.
+     - ``src/sizing/`` sizes the pair at 120 um by 2 um a side, 240 um2 of gate, and prints supply and the source against the tail's saturation at all nine corners (``doc/ota_fd.md``, Sizing). Its estimate for the filter is 603 uA at ss_hot and 591 uA at ff_hot_slow_rc, with the source 0.22 and 0.31 V above the tail's saturation there. The filter's own supply row stays open as ``piploom:spec:supply_current`` until the filter exists.
    * - R13
      - The kit's front-end deck runs GFil.i (GatPoly nofill at most 400 um by 400 um) on every cell. The plan's marker set over an 810 um square, the size of Table 1 geometries 12 to 15, gave exactly one DRC error, GFil.i. The back-end run and the maximal deck were clean. Pieces that touch do not help, because the rule takes the box of each merged shape.
      - Breaks drc for four spiral cells

@@ -32,29 +32,19 @@ CLN outn 0 3p
 .control
 set num_threads=1
 
-* G from a 10 mV step
+* Operating point at zero input
 op
 let i_zero = v(idiff)
 let g_ra = 4 * 10u / (v(ra0) - v(ra4))
 let vtune_v = v(vtune)
 let vocm_mv = 1000 * ((v(outp) + v(outn)) / 2 - 0.65)
 let idd_ua = -1e6 * i(VDDFREE)
-alterparam vd = 0.01
-reset
-op
-let g_us = 1e6 * (v(idiff) - op1.i_zero) / 0.01
-let g_error_pct = 100 * (g_us / (1e6 * op1.g_ra) - 1)
-echo "vtune_v = $&op1.vtune_v"
-echo "g_us = $&g_us"
-echo "g_error_pct = $&g_error_pct"
-echo "vocm_mv = $&op1.vocm_mv"
-echo "idd_ua = $&op1.idd_ua"
-alterparam vd = 0
-reset
+echo "vtune_v = $&vtune_v"
+echo "vocm_mv = $&vocm_mv"
+echo "idd_ua = $&idd_ua"
 
 * G over frequency and the open-loop gain
 ac dec 20 1k 100Meg
-let g_ac = v(idiff)
 let a_ac = v(outp) - v(outn)
 meas ac g_low find vm(idiff) at=1k
 meas ac g_fc find vm(idiff) at=10Meg
@@ -68,6 +58,16 @@ echo "g_10mhz_ratio = $&g_10mhz_ratio"
 echo "g_phase_10mhz_deg = $&g_phase_10mhz_deg"
 echo "gain_db = $&gain_db"
 echo "rout_kohm = $&rout_kohm"
+
+* G from a 10 mV step, last, as a reset back to zero input stalled the
+* operating point of the extracted leaves at ss_cold_fast_rc
+alterparam vd = 0.01
+reset
+op
+let g_us = 1e6 * (v(idiff) - op1.i_zero) / 0.01
+let g_error_pct = 100 * (g_us / (1e6 * op1.g_ra) - 1)
+echo "g_us = $&g_us"
+echo "g_error_pct = $&g_error_pct"
 echo "trim_code = 4"
 .endc
 .end

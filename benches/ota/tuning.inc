@@ -1,3 +1,8 @@
+* Every node gets 1e12 ohm to ground. Without it the operating point with
+* the extracted leaves found a node without a DC path at ss_cold_fast_rc and
+* stalled for minutes in gmin stepping.
+.options rshunt=1e12
+
 * The plan's replica loop with an ideal error amplifier: IBIAS through four
 * Rdeg strings at tap T3 drives a replica, whose output current difference
 * is held at 4 IBIAS. G is then 1 / Ra at every corner.

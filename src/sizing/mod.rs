@@ -109,10 +109,30 @@ const RES_DRIFT_PER_C: f64 = -0.0167 / 98.0;
 const CAP_TC1: f64 = 3.6e-6;
 const CAP_TC2: f64 = 2e-9;
 
-/// The trim's tap ratios, 0.80 to 1.25 of nominal G in eight geometric steps.
-pub fn trim_ratios() -> Vec<f64> {
-    let step = (1.25_f64 / 0.80).powf(1.0 / 7.0);
-    (0..8).map(|k| 0.80 * step.powi(k)).collect()
+/// Rdeg's string: res_trim's unit, and its taps from 0.80 to 1.25 of nominal.
+const RDEG_UNIT_W_UM: f64 = 3.0;
+const RDEG_UNIT_L_UM: f64 = 0.555;
+
+/// The units of Rdeg's string for a nominal value, to its 1.25 tap.
+pub fn rdeg_series(rdeg: f64) -> u32 {
+    let unit = crate::kinds::res_array::report::unit_ohm(crate::geometry::Nm::from_um(RDEG_UNIT_W_UM), crate::geometry::Nm::from_um(RDEG_UNIT_L_UM));
+    (rdeg / unit * 1.25).round() as u32
+}
+
+/// Rdeg's description body after its name.
+fn rdeg_keys(series: u32) -> String {
+    format!("kind = \"res_array\"\nunit_w = {RDEG_UNIT_W_UM:.1}\nunit_l = {RDEG_UNIT_L_UM}\nseries = {series}\nparallel = 1\ndummies = 1\ntaps = 8\ntap_low = 0.80\ntap_high = 1.25\nguard = \"substrate\"\n")
+}
+
+/// The G ratio of each trim code as the drawn taps give it: code k selects
+/// tap T(7 - k), whose whole units stand a little off the geometric ratios.
+pub fn trim_ratios(rdeg: f64) -> Result<Vec<f64>, Error> {
+    let text = format!("name = \"ota_rdeg\"\n{}", rdeg_keys(rdeg_series(rdeg)));
+    let crate::kinds::Description::ResArray(string) = crate::kinds::parse(&text)? else {
+        unreachable!("the text names the res_array kind");
+    };
+    let nominal = string.nominal_units();
+    Ok(string.tap_units().iter().rev().map(|units| nominal / *units as f64).collect())
 }
 
 // SIZES
@@ -142,6 +162,8 @@ pub struct CornerFigures {
     pub gain_db: f64,
     pub fc_after_trim: f64,
     pub trim_code: usize,
+    /// The larger step from the chosen code to a neighbour, as a fraction
+    pub trim_step: f64,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -361,6 +383,7 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
         reason: format!("{:.2} uA/um lies outside the tail's sweep", tt_id * 1e6 / tail.w_um),
     })?;
 
+    let ratios = trim_ratios(rdeg)?;
     let mut figures = Vec::new();
     for (corner, point) in corners {
         let id = point.id_over_w * pair.w_um * 1e-6;
@@ -433,11 +456,15 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
         // nearest 9.8 MHz at 27 C, then the drift to the corner's temperature.
         let fc_nominal = budgets.g / (2.0 * std::f64::consts::PI * 2.0_f64.sqrt() * budgets.c2);
         let untrimmed = fc_nominal / (corner.res * corner.cap);
-        let (trim_code, ratio) = trim_ratios()
-            .into_iter()
+        let (trim_code, ratio) = ratios
+            .iter()
+            .copied()
             .enumerate()
             .min_by(|a, b| ((untrimmed * a.1 / 9.8e6) - 1.0).abs().total_cmp(&((untrimmed * b.1 / 9.8e6) - 1.0).abs()))
             .expect("eight codes");
+        let below = if trim_code > 0 { ratio / ratios[trim_code - 1] } else { 1.0 };
+        let above = if trim_code + 1 < ratios.len() { ratios[trim_code + 1] / ratio } else { 1.0 };
+        let trim_step = below.max(above) - 1.0;
         let delta = corner.temp_c - 27.0;
         let drift = (1.0 + RES_DRIFT_PER_C * delta) * (1.0 + CAP_TC1 * delta + CAP_TC2 * delta * delta);
         let fc_after_trim = untrimmed * ratio / drift;
@@ -457,6 +484,7 @@ pub fn evaluate(data: &Data, budgets: &Budgets, pair: Device) -> Result<Sizing, 
             gain_db,
             fc_after_trim,
             trim_code,
+            trim_step,
         });
     }
     if figures.is_empty() {
@@ -492,7 +520,7 @@ pub fn table(sizing: &Sizing, budgets: &Budgets) -> String {
     text += &row("HD3 estimate (dBc)", &|f| format!("{:.1}", f.hd3), "hd3");
     text += &row("replica G error, 3 sigma (%)", &|f| format!("{:.2}", f.replica_error * 100.0), "replica");
     text += &row("G rout (dB)", &|f| format!("{:.1}", f.gain_db), "gain");
-    text += &row("fc after trim (MHz), code", &|f| format!("{:.2}, {}", f.fc_after_trim * 1e-6, f.trim_code), "fc");
+    text += &row("fc after trim (MHz), code, step (%)", &|f| format!("{:.2}, {}, {:.1}", f.fc_after_trim * 1e-6, f.trim_code, f.trim_step * 100.0), "fc");
     text
 }
 
@@ -518,12 +546,7 @@ pub fn descriptions(sizing: &Sizing, command: &str) -> Vec<(String, String)> {
     );
 
     // Rdeg is a string of res_trim's units, tapped from 0.80 to 1.25.
-    let unit = crate::kinds::res_array::report::unit_ohm(crate::geometry::Nm::from_um(3.0), crate::geometry::Nm::from_um(0.555));
-    let series = (sizing.rdeg / unit * 1.25).round() as u32;
-    let rdeg = format!(
-        "{}kind = \"res_array\"\nunit_w = 3.0\nunit_l = 0.555\nseries = {series}\nparallel = 1\ndummies = 1\ntaps = 8\ntap_low = 0.80\ntap_high = 1.25\nguard = \"substrate\"\n",
-        head("ota_rdeg")
-    );
+    let rdeg = format!("{}{}", head("ota_rdeg"), rdeg_keys(rdeg_series(sizing.rdeg)));
 
     // Sense tails and diodes take whole fingers of the tails and loads.
     let mos = |name: &str, device: &str, guard: &str, fingers: u32, finger_w: f64, l_um: f64| {

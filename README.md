@@ -8,7 +8,9 @@ piploom compiles typed cell descriptions into layout, abstract and netlist views
 make          # builds the crate, every view of every cell into build/ and doc/inductor_study.md
 make rules    # the layout rule script on every GDS in build/gds
 make figures  # ngspice figures of every spiral into doc/spirals.md
-make check    # cargo test, the rule, matching and table-cutting scripts with their tests, then signoff run signoff/piploom.toml, then prints signoff/pending
+make compare  # the xschem schematic of ota_fd against piploom's netlist, by netgen
+make size     # the transconductor's sizing from tables/, into its leaf cells in cells/
+make check    # cargo test, the rule, matching, table-cutting, compare and bench-script checks with their tests, then signoff run signoff/piploom.toml, then prints signoff/pending
 ```
 
 `make check` is the project's test command, and `.ci/run` calls it after installing what it needs. The layout rule script and its tests are described in `doc/rules.md`.
@@ -20,6 +22,7 @@ make check    # cargo test, the rule, matching and table-cutting scripts with th
 | `signoff` | the project's sign-off: DRC, LVS, extraction and LEF checks of every cell, the specification's rows and the planted faults |
 | Rust and cargo | the crate |
 | ngspice, Magic, netgen, KLayout | run by `signoff` |
+| xschem and netgen | `make compare`, the schematic of `ota_fd` against piploom's netlist (`doc/ota_fd.md`) |
 | IHP SG13G2 under `$PDK_ROOT` | layers, rules and device models |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. No release is cut while that list holds a row.
@@ -46,6 +49,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `ota_cm_tail` | `mos` | NMOS tail of a sense pair, one finger of `ota_tail`, written by `piploom size tables cells` (`doc/ota_fd.md`) | 9.81 by 14.97 |
 | `ota_cm_diode` | `mos` | PMOS diode of the common-mode loop, one finger of `ota_load`, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.83 by 15.39 |
 | `ota_switch` | `mos` | NMOS switch from an Rdeg tap to the source, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.26 by 9.69 |
+| `ota_fd` | `block` | the fully differential transconductor, 20 instances of the eight `ota_` leaves, with its xschem schematic; no layout yet (`doc/ota_fd.md`) | |
 | `spiral_g01` | `spiral` | 3 turns, w 15 um, s 3 um, dout 145 um, Ls 0.9348 nH, Rs 1.4790 ohm at 1 GHz | 156.86 by 158.86 |
 | `spiral_g02` | `spiral` | 6 turns, w 5 um, s 2 um, dout 300 um, Ls 18.9774 nH, Rs 23.0836 ohm at 1 GHz | 311.86 by 313.86 |
 | `spiral_g03` | `spiral` | 3 turns, w 5 um, s 5 um, dout 100 um, Ls 0.9424 nH, Rs 3.7168 ohm at 1 GHz | 111.86 by 113.86 |

@@ -17,6 +17,20 @@ The fully differential transconductor of the gm-C filter ("piploom architecture"
 
 Each sense pair compares one output with VCM. The output sides of both pairs meet at the diode CMX, and the VCM sides at the diode CMFB, which the loads mirror at 2:1. A rise of the output common mode takes current from CMFB, the load gates rise and the loads give less current. A differential output moves both output sides in opposite directions and leaves CMFB alone. Each sense tail is one finger of a tail at the same gate voltage, so the sense current follows the pair current over VTUNE and the corners, and the 2:1 mirror asks no common-mode error to balance the loads against the tails.
 
+### Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V |
+| VINP, VINN | input | differential input, common mode at VCM |
+| VOUTP, VOUTN | output | differential output current, common mode held at VCM |
+| SENSEP, SENSEN | input | common-mode sense inputs, tied to VOUTP and VOUTN in use |
+| VCM | input | common-mode reference, 0.65 V |
+| VTUNE | input | tail gate voltage from the tuning loop |
+| SEL0 to SEL7 | input | one-hot tap select of Rdeg, decoded from TRIM[2:0] in the tuning block |
+
+The sense inputs are ports so that a bench can open the common-mode loop at a gate, where no DC current flows. Code k of the plan selects tap T(7 - k), and the middle code 4 selects T3, 0.969 of the nominal Rdeg.
+
 ## Device data
 
 We sweep `sg13_lv_nmos` and `sg13_lv_pmos` in ngspice with the kit's cornerMOSlv models at tt, ss, ff, sf and fs and at -40, 27 and 125 C, for L of 0.13, 0.25, 0.5, 1 and 2 um, VDS of 0.3 and 0.6 V and VGS from 0 to 1.2 V in 10 mV steps. The device is one finger 10 um wide. Each point gives gm/ID, ID/W, gm/gds and Cgg/W, Cgg with the overlap capacitances. `benches/gmid/run.sh` writes `tables/gmid_nmos.csv` and `tables/gmid_pmos.csv`, one ngspice run and folder for each device, corner and temperature. The sf and fs sweeps were added to the tables of the first run, and the rerun reproduced the tt, ss and ff rows byte for byte.
@@ -43,7 +57,7 @@ The targets are G = 261 uS, a = G Rdeg / 2 = 0.5, IBIAS = 10 uA and VCM = 0.65 V
 - Supply counts five transconductors, each with two tails and two sense tails, and five IBIAS of reference and replica target branches.
 - Noise is the input-referred white density of both pair channels, Rdeg, both loads and both tails, of which x / (1 + x) reaches the outputs through Rdeg (x = gm Rdeg / 2). The channel noise factors come from ngspice `.noise` of one device at 10 and 100 MHz at the tt operating points: 0.67 to 0.69 for the pair, 0.76 for the tail and 1.44 to 1.47 for the PMOS load. We take 0.7 for the NMOS and 1.45 for the PMOS. The band figure integrates the density over 1.11 fc and counts two transconductors' worth, as the plan's 16 kT/C2 does.
 - Offset takes the pair's threshold and current factor and the loads' threshold, and the output offset is sqrt(2) of one transconductor's. HD3 at 100 mV peak is the square-law estimate (v / vov)^2 / 32 / (1 + x)^3 with vov = 2 / (gm / ID). G rout takes the pair's output resistance raised by its degeneration beside the load's.
-- fc after trim takes the corner's rppd and cap_cmim factors, the trim code nearest 9.8 MHz at 27 C, res_trim's drift of -1.7 % from 27 to 125 C taken as straight down to -40 C, and cap_cmim's drift from the TC1 and TC2 of the kit's cmim model (+0.04 % at 125 C). The codes step by 6.59 %, so the trim leaves at most 3.3 % at 27 C.
+- fc after trim takes the corner's rppd and cap_cmim factors, the trim code nearest 9.8 MHz at 27 C, res_trim's drift of -1.7 % from 27 to 125 C taken as straight down to -40 C, and cap_cmim's drift from the TC1 and TC2 of the kit's cmim model (+0.04 % at 125 C). The codes take the drawn taps of `ota_rdeg`, whose whole units step by 6.3 to 7.3 %, so the trim leaves at most 3.7 % at 27 C. The table gives the larger step beside each chosen code.
 - The sizing keeps the candidate with the fewest missed budgets over the corners, then the lowest worst supply.
 
 `piploom size tables cells` printed the following and wrote the eight leaf descriptions `cells/ota_pair.toml`, `ota_rdeg.toml`, `ota_switch.toml`, `ota_tail.toml`, `ota_load.toml`, `ota_cm_sense.toml`, `ota_cm_tail.toml` and `ota_cm_diode.toml`.
@@ -63,9 +77,57 @@ pair 120.00 um by 2.00 um a side, tails 20.00 um by 2.00 um, loads 20.00 um by 1
 | HD3 estimate (dBc) | -45.3 | -53.8 | -42.0 (missed) | -38.3 (missed) | -49.7 | -45.3 | -45.2 | -38.6 (missed) | -53.4 |
 | replica G error, 3 sigma (%) | 3.88 | 3.91 | 3.88 | 3.87 | 3.90 | 3.89 | 3.88 | 3.87 | 3.92 |
 | G rout (dB) | 28.5 (missed) | 27.1 (missed) | 29.8 (missed) | 29.8 (missed) | 27.0 (missed) | 28.4 (missed) | 28.7 (missed) | 29.3 (missed) | 27.6 (missed) |
-| fc after trim (MHz), code | 10.11, 4 | 9.65, 6 | 9.38, 6 | 9.56, 0 | 9.83, 0 | 10.11, 4 | 10.11, 4 | 9.56, 0 | 9.65, 6 |
+| fc after trim (MHz), code, step (%) | 9.54, 3, 7.3 | 10.25, 7, 7.0 | 9.97, 7, 7.0 | 9.56, 0, 6.3 | 9.83, 0, 6.3 | 9.54, 3, 7.3 | 9.54, 3, 7.3 | 9.56, 0, 6.3 | 10.25, 7, 7.0 |
 
 The supply row is one transconductor's share times five plus the reference branches, so the filter's whole budget of 450 uA at tt and 700 uA at the hot corners applies to it.
+
+## Block and schematic
+
+`cells/ota_fd.toml` is a block of the eight leaves: 20 instances and the nets that join them ("piploom kinds", block). `piploom netlist` writes it as a `.subckt` with one X line per instance. The block has no layout walk yet, so `make` writes no GDS or LEF for it, and signoff lists it as not laid out.
+
+### Operating point
+
+`the_block_at_its_sized_vtune_gives_g_and_holds_its_common_mode` in `tests/ota_fd.rs` runs ngspice `.op` of the block at tt with VTUNE at the sized 0.302 V and tap T3, once with the outputs free and once with them held at VCM. G is the change of the output current difference for a 10 mV differential step.
+
+| figure | value | limit |
+|---|---|---|
+| G | 254.28 uS | 261 uS within 5 % |
+| G by hand, gm / (1 + gm Rdeg / 2), gm 523.5 uS, Rdeg at T3 3711 ohm | 265.55 uS | the simulated G within 10 % |
+| VOUTP, VOUTN | 0.6470 V, 0.6470 V | VCM within 10 mV |
+
+The simulated G is 4.2 % under the hand figure. The switch is sized to add at most 2 % of Rdeg, and in an earlier run of the same circuit the pair ran at 23.2 uA rather than 22.1 uA because its tail sits at VDS 0.4 V, not the table's 0.3 V.
+
+### Schematic cross-check
+
+`xschem/ota_fd.sch` is the transconductor drawn by hand with the kit's `sg13_lv_nmos`, `sg13_lv_pmos` and `rppd` symbols. It is flat and holds every device of the leaf cells, dummies included. The Rdeg string is drawn as eight bus instances, one for each segment between taps, and each device's two dummies are one bus instance. `xschem/ota_fd.sym` is its symbol, with the ports in the order of the netlist.
+
+`make compare` runs `scripts/compare.sh`. xschem writes the schematic's netlist in batch mode with the kit's xschemrc. netgen then compares it, flattened to devices, with `build/spice/ota_fd.spice` and the leaf netlists it calls. The setup is the kit's, with two changes. We compare ng of the MOS and b of rppd, which the kit drops. We also merge no devices, because a merged Rdeg string would hide one wrong unit under the 1 % tolerance of its sum.
+
+| device | compared |
+|---|---|
+| sg13_lv_nmos, sg13_lv_pmos | w and l within 1 %, ng equal |
+| rppd | w and l within 1 %, b equal |
+
+The compare passes only when netgen reports that the circuits match uniquely with no property errors. Any other result fails, and so does a missing file, a netlist netgen cannot read, or xschem or netgen failing to run. netgen exits 0 on a mismatch, so the script reads its report. `make compare-test` plants changes in a copy of the schematic's netlist: a wrong W, ng, l or b, two drains swapped, a dummy removed and a cut file. It also runs with a missing file on each side. Each of these fails, and the unchanged copy passes. Swapping SENSEP and SENSEN gives the same circuit under other net names, so netgen rightly passes it and the swap case uses two switch drains instead.
+
+On the committed schematic netgen reports "Circuits match uniquely" with 8 symmetries, the dummies that sit in parallel.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/ota/`, run by signoff at every corner. While `ota_fd` has no layout, signoff runs it on the schematic with `--schematic` and the rows' items `ROW/schematic` judge it. `benches/ota/tuning.inc`, included by every deck, stands in for the tuning loop as the plan draws it ("piploom architecture", Tuning and trim). IBIAS runs through four `ota_rdeg` strings at tap T3 and drives a replica `ota_fd` with their voltage, and an ideal error amplifier sets VTUNE so that the replica's output current difference is 4 IBIAS. G is then 1 / Ra at the corner. Every deck runs at the middle code 4, tap T3.
+
+| bench | analysis | figures |
+|---|---|---|
+| `ota_ac` | `.op` twice for a 10 mV differential step with the outputs held at VCM, then `.ac` with the outputs held and with them free into 3 pF a side | `g_us`, `g_error_pct` against 1 / Ra, `vtune_v`, `vocm_mv`, `idd_ua` of one transconductor, `g_10mhz_ratio`, `g_phase_10mhz_deg`, `gain_db`, `rout_kohm` |
+| `ota_hd3` | `.tran` of 100 mV peak differential at 1 MHz for two periods, `fourier` of the output current difference, and `benches/ota/fourier.py` | `hd3_dbc` |
+| `ota_noise` | `.noise` of the output current difference referred to the input, 1 kHz to 10 MHz | `vn_1mhz_nv`, `vn_uvrms` |
+| `ota_cm` | `.ac` of the common-mode loop opened at the sense inputs, then `.tran` of a 1 uA, 50 ns pulse into each output with 3 pF a side, and `benches/ota/settle.py` | `cm_pm_deg`, `cm_ugf_mhz`, `cm_loop_db`, `cm_settle_ns` |
+| `ota_offset` | `.op` twice at zero input and for a 10 mV step, with mismatch | `vos_mv`, input-referred |
+
+- Into 3 pF alone the outputs would swing G v / (2 pi f C), 1.4 V peak a side at 1 MHz, past both rails. So `ota_hd3`, `ota_noise` and `ota_offset` hold the outputs at VCM and take the output current difference, as the integrating capacitors of the filter see it.
+- `ota_cm` opens the loop by feeding each sense input from its output through an ideal buffer and a series test source. The loop stays closed at DC, and the loop gain is minus the ratio of the output to the sense input. A first version opened it with 1 GH and 1 F, and its pulse run took minutes at the hot corners. Both gave a phase margin of 79.8055 degrees at ss_hot.
+- The settling time runs from the start of the pulse until the output common mode stays within 1 mV of its value at the end of the run. A record still outside the band in its last tenth fails.
+- `tests/ota_post_test.py` (`make ota-post-test`) holds `fourier.py` to hand-written `fourier` tables at -44.9 and -45.1 dBc, and a third ten times the fundamental, and `settle.py` to two first-order responses of 50 and 200 ns time constant within 1 %. A garbled, short or NaN `fourier` line, a missing table or harmonic, a drifting common mode, a garbled sample, too few samples and a missing file each fail.
 
 ## Missed budgets
 
