@@ -156,39 +156,14 @@ fn the_noise_estimate_matches_a_noise_run_within_twenty_percent() {
     assert_eq!(tt.corner.name, "tt");
     let bandwidth = 1.11 * 9.8e6;
 
-    // Leaves and deck in a run folder of their own
-    let folder = support::root().join("target/sizing/pair_noise");
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    let leaves: Vec<String> = ["ota_pair", "ota_rdeg", "ota_switch", "ota_tail", "ota_load", "ota_cm_diode"]
-        .iter()
-        .map(|cell| format!("cells/{cell}.toml"))
-        .collect();
-    let output = Command::new(env!("CARGO_BIN_EXE_piploom"))
-        .arg("netlist")
-        .args(&leaves)
-        .arg(folder.join("spice"))
-        .current_dir(support::root())
-        .output()
-        .unwrap();
-    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
-
-    let kit = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set")).join("ihp-sg13g2");
-    let models = kit.join("libs.tech/ngspice/models");
-    std::fs::copy(kit.join("libs.tech/ngspice/.spiceinit"), folder.join(".spiceinit")).expect("the kit's .spiceinit");
-    let deck = std::fs::read_to_string(support::root().join("tests/cases/sizing/pair_noise.cir"))
-        .unwrap()
-        .replace("MODELS", &models.display().to_string())
-        .replace("VTUNE_V", &format!("{:.6}", sizing.vtune_tt))
-        .replace("DIODE_A", &format!("{:.6e}", tt.id / sizing::SENSE_RATIO as f64))
-        .replace("BANDWIDTH_HZ", &format!("{bandwidth:.6e}"));
-    std::fs::write(folder.join("deck.cir"), deck).unwrap();
-
-    let run = Command::new("ngspice").args(["-b", "deck.cir"]).env("PDK", "ihp-sg13g2").current_dir(&folder).output().expect("ngspice did not start");
-    let text = String::from_utf8_lossy(&run.stdout);
-    assert!(run.status.success(), "ngspice failed:\n{text}");
-    let line = text.lines().find(|line| line.starts_with("noise inoise_total")).unwrap_or_else(|| panic!("no noise figure:\n{text}"));
-    let simulated: f64 = line.split_whitespace().nth(2).and_then(|word| word.parse().ok()).unwrap_or_else(|| panic!("unparsed {line:?}"));
+    let folder = support::deck::folder("pair_noise", &["ota_pair", "ota_rdeg", "ota_switch", "ota_tail", "ota_load", "ota_cm_diode"]);
+    let words = [
+        ("VTUNE_V", format!("{:.6}", sizing.vtune_tt)),
+        ("DIODE_A", format!("{:.6e}", tt.id / sizing::SENSE_RATIO as f64)),
+        ("BANDWIDTH_HZ", format!("{bandwidth:.6e}")),
+    ];
+    let text = support::deck::run(&folder, "sizing/pair_noise.cir", &words);
+    let simulated = support::deck::figure(&text, "noise", "inoise_total");
 
     near("input-referred noise (V rms)", (tt.noise_density * bandwidth).sqrt(), simulated, 0.20);
 }

@@ -1,6 +1,7 @@
 #![allow(dead_code)]
 
 pub mod pending;
+pub mod deck;
 pub mod simulate;
 pub mod walks;
 

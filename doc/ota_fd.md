@@ -92,7 +92,7 @@ The supply row is one transconductor's share times five plus the reference branc
 | figure | value | limit |
 |---|---|---|
 | G | 254.28 uS | 261 uS within 5 % |
-| G by hand, gm / (1 + gm Rdeg / 2), gm 523.5 uS, Rdeg at T3 3711 ohm | 265.55 uS | the simulated G within 10 % |
+| G by hand, gm / (1 + gm Rdeg / 2), gm 523.5 uS, Rdeg at T3 3717 ohm | 265.35 uS | the simulated G within 10 % |
 | VOUTP, VOUTN | 0.6470 V, 0.6470 V | VCM within 10 mV |
 
 The simulated G is 4.2 % under the hand figure. The switch is sized to add at most 2 % of Rdeg, and in an earlier run of the same circuit the pair ran at 23.2 uA rather than 22.1 uA because its tail sits at VDS 0.4 V, not the table's 0.3 V.
@@ -129,6 +129,74 @@ Each bench is a plain ngspice deck in `benches/ota/`, run by signoff at every co
 - The settling time runs from the start of the pulse until the output common mode stays within 1 mV of its value at the end of the run. A record still outside the band in its last tenth fails.
 - `tests/ota_post_test.py` (`make ota-post-test`) holds `fourier.py` to hand-written `fourier` tables at -44.9 and -45.1 dBc, and a third ten times the fundamental, and `settle.py` to two first-order responses of 50 and 200 ns time constant within 1 %. A garbled, short or NaN `fourier` line, a missing table or harmonic, a drifting common mode, a garbled sample, too few samples and a missing file each fail.
 
+## Rows at nine corners
+
+`signoff run signoff/piploom.toml` on the files of commit 872583e gave the following on the schematic (`ROW/schematic`). Each row's main item fails because `ota_fd` has no layout. That run ended in FAIL because the rows were not yet in `signoff/pending`, where they are now listed by their exact names. It took 2 min 10 s of wall time and 13 min 40 s of CPU on 8 cores.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs | ss_cold_fast_rc | ff_hot_slow_rc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `ota_g`, G against 1 / Ra (%) | -5 to 5 | -1.11 | -4.96 | 4.76 | 3.09 | -4.25 | -1.58 | -0.63 | 1.31 | -2.66 |
+| `ota_hd3` (dBc) | at most -45 | -42.5 | -48.6 | -38.6 | -38.2 | -48.4 | -42.4 | -42.6 | -37.9 | -47.9 |
+| `ota_noise`, 1 kHz to 10 MHz (uVrms) | at most 106 | 62.7 | 77.2 | 56.4 | 52.4 | 72.5 | 62.7 | 62.6 | 52.7 | 77.4 |
+| `ota_cm_pm` (degrees) | at least 60 | 78.3 | 79.8 | 78.0 | 76.8 | 78.9 | 78.3 | 78.4 | 77.9 | 79.2 |
+| `ota_cm_settle` (ns) | at most 1000 | 66.2 | 71.2 | 65.2 | 62.2 | 66.2 | 66.2 | 66.2 | 64.2 | 68.2 |
+| `ota_offset`, sigma of 40 samples (mV) | at most 1.7 | 1.030 | 1.060 | 1.074 | 1.043 | 1.075 | 1.027 | 1.034 | 1.010 | 1.108 |
+
+The same run's benches printed these figures beside the rows.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs | ss_cold_fast_rc | ff_hot_slow_rc |
+|---|---|---|---|---|---|---|---|---|---|
+| VTUNE (V) | 0.312 | 0.335 | 0.364 | 0.290 | 0.274 | 0.332 | 0.292 | 0.369 | 0.258 |
+| G (uS) | 266.9 | 243.9 | 261.6 | 293.6 | 282.6 | 265.7 | 268.2 | 288.5 | 249.8 |
+| supply of one transconductor (uA) | 78.4 | 98.7 | 61.7 | 68.7 | 119.5 | 77.7 | 78.9 | 66.4 | 104.0 |
+| open-loop gain into 3 pF (dB) | 26.8 | 24.9 | 28.4 | 28.2 | 24.1 | 26.9 | 26.8 | 28.5 | 23.9 |
+| output resistance a side (kohm) | 81.9 | 72.4 | 101.0 | 87.6 | 56.7 | 82.9 | 81.2 | 92.2 | 62.7 |
+| phase of G at 10 MHz (degrees) | -2.56 | -3.27 | -1.97 | -2.23 | -3.47 | -2.51 | -2.62 | -2.04 | -3.60 |
+| output common mode less VCM (mV) | -3.2 | -5.0 | -3.7 | -1.9 | -2.8 | -3.2 | -3.3 | -3.8 | -2.4 |
+| noise density at 1 MHz (nV/rtHz) | 20.0 | 24.6 | 18.0 | 16.7 | 23.1 | 20.0 | 19.9 | 16.8 | 24.7 |
+| common-mode unity gain (MHz) | 10.90 | 9.51 | 11.32 | 12.59 | 11.16 | 10.83 | 10.99 | 11.89 | 10.17 |
+
+Five transconductors and 50 uA of reference branches would draw 442 uA at tt and 648 uA at ff_hot, inside the plan's 450 and 700 uA. The excess phase of G at 10 MHz, 2 to 3.6 degrees, raises the filter's Q and is left to the filter's benches.
+
+### Codes other than the middle one
+
+The benches run at code 4. The trim picks code 0 at ff_cold and ss_cold_fast_rc (`fc after trim` above), where G and Rdeg are both 1.25 times lower and higher. We ran `ota_hd3` and `ota_ac` once with tap T7 in the transconductors and the replica strings, in a copy of the project at these corners and at tt. HD3 came out at -39.9 dBc at ff_cold, -39.6 dBc at ss_cold_fast_rc and -43.3 dBc at tt, up to 1.7 dB better than at code 4. G came out 10.1, 8.5 and 4.3 % above 1 / Ra. The replica is driven with 4 IBIAS Ra, 186 mV at T7, and its large-signal G stands further from the small-signal one. The trim takes out the part at 27 C, 4.3 %, but 5.8 % remains at ff_cold, past the row's 5 %. This is listed as `miss:ota_g_code0`.
+
+## Sizing against simulation
+
+| figure | corner | sizing | simulated | difference |
+|---|---|---|---|---|
+| VTUNE (V) | tt | 0.302 | 0.312 | +3 % |
+| supply of one transconductor (uA) | tt | 66.4 | 78.4 | +18 % |
+| supply of one transconductor (uA) | ss_hot | 110.6 | 98.7 | -11 % |
+| supply of one transconductor (uA) | ff_hot | 83.2 | 119.5 | +44 % |
+| supply of one transconductor (uA) | ff_cold | 43.2 | 68.7 | +59 % |
+| supply of one transconductor (uA) | ss_cold_fast_rc | 43.8 | 66.4 | +52 % |
+| noise of one transconductor, white, 1 kHz to 10 MHz (uVrms) | tt | 54.9 | 62.7 | +14 % |
+| input offset sigma (mV) | tt | 0.71 | 1.03 | +45 % |
+| HD3 (dBc) | tt | -45.3 | -42.5 | 2.8 dB, 38 % in amplitude |
+| HD3 (dBc) | ff_cold | -38.3 | -38.2 | 0.1 dB |
+| G rout against the open-loop gain (dB) | tt | 28.5 | 26.8 | -1.7 dB, 18 % |
+
+The sizing's supply is (supply - 50 uA) / 5 from its table, and its noise is the table's figure over sqrt(2) and scaled from 1.11 fc to 10 MHz.
+
+- **Supply at the fast-RC corners.** The sizing asks G to follow the capacitors, 235 uS at the bcs corners, as the trimmed filter does. The benches hold G to 1 / Ra at the middle code, 290 uS at the bcs corners, so the pair runs at about 1.25 times the gm and, near weak inversion, at about 1.5 times the current. At ff_hot the same holds with a pair in moderate inversion.
+- **Supply at tt.** G at code 4 is 1 / (0.970 Ra), 3 % over nominal, and the tail sits at VDS 0.4 V against the table's 0.3 V.
+- **Offset.** The sizing counts the pair and the loads. The sense pairs are 8 um by 1 um a side and unbalance the loads through the 2:1 mirror, and the replica's own offset moves VTUNE. Both are left out of the estimate, and the simulated sigma still holds 1.108 mV against the 1.7 mV budget.
+- **HD3 at tt.** The square-law estimate takes vov = 2 / (gm / ID), which is optimistic in moderate inversion at gm/ID 24. Near weak inversion, at ff_cold, the estimate and the simulation agree within 0.1 dB.
+
+## HD3
+
+The row misses -45 dBc at six corners, worst -37.9 dBc at ss_cold_fast_rc. With a = 0.5 fixed, HD3 falls only with the pair's overdrive, which costs current at the hot corners. We ran three pair sizes on the schematic, each with the other leaves as sized, in copies of the project.
+
+| pair a side | worst HD3 (dBc) | corners over -45 dBc | largest supply of one transconductor (uA) | filter at that corner (uA) | G row |
+|---|---|---|---|---|---|
+| 120 um by 2 um, the sizing's | -37.9 at ss_cold_fast_rc | 6 | 119.5 at ff_hot | 648 | met |
+| 80 um by 2 um | -39.9 at ss_cold_fast_rc | 6 | 134.0 at ff_hot | 720 | missed, -6.2 % at ss_hot |
+| 40 um by 2 um | -44.4 at ss_cold | 3 | 176.2 at ff_hot | 931 | missed, -8.3 % at ss_hot |
+
+The 40 um pair comes within 0.6 dB of the row but draws 931 uA in the filter at ff_hot, over the specification's 800 uA. The row stays listed as `piploom:spec:ota_hd3/schematic` with -37.9 dBc. Meeting it at 700 uA needs a larger a, which the plan fixes at 0.5, or a linearised pair.
+
 ## Missed budgets
 
 - **G rout** is 27 to 30 dB against 40 dB at every corner. With a = 0.5 the pair's degenerated output resistance is (1 + x) / gds and G is gm / (1 + x), so G rout can never exceed the pair's own gm/gds, even with ideal loads. The tables give the pair a gm/gds of 13 at L = 0.13 um to 33 at L = 2 um at VDS 0.3 V. The pair's drain sits only 0.2 to 0.25 V above its source, so no cascode fits between VCM at the input and VCM at the output. `no_pair_length_reaches_forty_db_of_g_rout` in `tests/sizing.rs` evaluates 16 pairs, four widths at each length, and the best is 28.7 dB at tt (160 um by 2 um), against 28.5 dB for the chosen pair. The row `miss:sizing_gain` stays. The filter's own DC gain row allows 1 dB, and an error of about 1 / (G rout), 3.8 %, is 0.3 dB.
@@ -142,6 +210,8 @@ Each bench is a plain ngspice deck in `benches/ota/`, run by signoff at every co
 - `the_better_of_two_lengths_wins_in_either_order` compares a 0.13 um and a 2 um pair in both orders.
 - `bad_tables_fail_with_a_message` feeds the reader a missing column, a garbled number, a NaN, a falling VGS, a short row and a missing file.
 - `no_pair_length_reaches_forty_db_of_g_rout` holds G rout under the pair's gm/gds for each of the 16 pairs.
+- `the_block_at_its_sized_vtune_gives_g_and_holds_its_common_mode` in `tests/ota_fd.rs` holds the block's G and output common modes (Operating point above).
+- `make compare` and `make compare-test` hold the schematic to the block (Schematic cross-check above), and `make ota-post-test` the two bench scripts (Benches above).
 - `the_committed_leaf_cells_are_the_sizing_s` runs `piploom size` on a copy of the tables and compares all eight descriptions with `cells/` byte for byte.
 
 All eight leaves pass drc, lvs, pex and lef in `signoff run`.
