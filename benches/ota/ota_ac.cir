@@ -59,8 +59,7 @@ echo "g_phase_10mhz_deg = $&g_phase_10mhz_deg"
 echo "gain_db = $&gain_db"
 echo "rout_kohm = $&rout_kohm"
 
-* G from a 10 mV step, last, as a reset back to zero input stalled the
-* operating point of the extracted leaves at ss_cold_fast_rc
+* G from a 10 mV step
 alterparam vd = 0.01
 reset
 op

@@ -1,6 +1,6 @@
 * Every node gets 1e12 ohm to ground. Without it the operating point with
-* the extracted leaves found a node without a DC path at ss_cold_fast_rc and
-* stalled for minutes in gmin stepping.
+* the extracted leaves at ss_cold_fast_rc reported a singular matrix at a
+* node of Rdeg, failed gmin stepping and ran for minutes.
 .options rshunt=1e12
 
 * The plan's replica loop with an ideal error amplifier: IBIAS through four

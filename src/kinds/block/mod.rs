@@ -179,10 +179,7 @@ fn build(name: String, keys: Keys) -> Result<Block, Error> {
 }
 
 fn limit(key: &str, count: usize, limit: Limit) -> Result<(), Error> {
-    if count > limit.maximum as usize {
-        return Err(Error::over(key, count, limit.reason, limit.maximum.to_string()));
-    }
-    Ok(())
+    common::count(key, u32::try_from(count).unwrap_or(u32::MAX), 0, limit).map(|_| ())
 }
 
 /// The rule that a port or net name breaks, if any.
