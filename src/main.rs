@@ -1,6 +1,7 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
+use clap::error::ErrorKind;
 use clap::{Parser, Subcommand};
 
 use piploom::inductor::{self, lumped};
@@ -51,11 +52,13 @@ enum Action {
     /// Finds the spiral of highest Q at a frequency for an inductance, and writes its description
     SpiralSearch {
         /// Target Ls in nH
+        #[arg(allow_hyphen_values = true)]
         l_nh: f64,
         /// Frequency of use in Hz
-        #[arg(value_parser = frequency)]
+        #[arg(value_parser = frequency, allow_hyphen_values = true)]
         freq_hz: f64,
         /// Largest outer size in um
+        #[arg(allow_hyphen_values = true)]
         max_dout_um: f64,
         /// The description to write, named after the cell
         #[arg(value_parser = folder_name)]
@@ -81,7 +84,7 @@ enum Action {
     /// Writes the lumped subcircuit of every Table 1 geometry into a folder
     Inductors {
         table1: PathBuf,
-        #[arg(value_parser = frequency, allow_negative_numbers = true)]
+        #[arg(value_parser = frequency, allow_hyphen_values = true)]
         frequency_hz: f64,
         #[arg(value_parser = folder_name)]
         folder: PathBuf,
@@ -103,7 +106,16 @@ fn main() -> ExitCode {
         libc::signal(libc::SIGXFSZ, libc::SIG_IGN);
     }
 
-    let command = Command::parse();
+    // A refused value is one line, like the library's refusals. clap would
+    // add a blank line and a pointer to --help.
+    let command = match Command::try_parse() {
+        Ok(command) => command,
+        Err(error) if error.kind() == ErrorKind::ValueValidation => {
+            eprintln!("{}", error.render().to_string().lines().next().unwrap_or_default());
+            return ExitCode::from(2);
+        }
+        Err(error) => error.exit(),
+    };
     let result = match command.action {
         Action::Layout { descriptions, folder } => views(&descriptions, &folder, View::Gds),
         Action::Lef { descriptions, folder } => views(&descriptions, &folder, View::Lef),

@@ -246,15 +246,29 @@ fn lumped_networks_stay_finite_at_the_lowest_frequency() {
     }
 }
 
+/// clap hands each frequency to the product's own check, hyphen or not, and
+/// the refusal is one line.
 #[test]
 fn frequencies_outside_the_range_are_refused() {
     let table = root().join("tests/fixtures/inductor_table1.csv");
-    for (frequency, fragment) in [("nan", "not a positive finite"), ("inf", "not a positive finite"), ("0", "not a positive finite"), ("-1e9", "not a positive finite"), ("1.00001e11", "over 1e11 Hz"), ("ten", "not a number")] {
+    let cases = [
+        ("nan", "not a positive finite"),
+        ("inf", "not a positive finite"),
+        ("-inf", "not a positive finite"),
+        ("0", "not a positive finite"),
+        ("-0", "not a positive finite"),
+        ("-1e9", "not a positive finite"),
+        ("1.00001e11", "over 1e11 Hz"),
+        ("ten", "not a number"),
+    ];
+    for (frequency, fragment) in cases {
         let folder = scratch(&format!("frequency_{frequency}")).join("out");
         let output = piploom(&["inductors", text(&table), frequency, text(&folder)]);
         let message = String::from_utf8_lossy(&output.stderr);
         assert_eq!(output.status.code(), Some(2), "{frequency}: {message}");
-        assert!(message.contains("<FREQUENCY_HZ>") && message.contains(fragment), "{frequency}: {message}");
+        assert_eq!(message.trim_end().lines().count(), 1, "{frequency}: not one line: {message:?}");
+        let value = format!("'{frequency}'");
+        assert!(message.contains("<FREQUENCY_HZ>") && message.contains(&value) && message.contains(fragment), "{frequency}: {message}");
         assert!(!folder.exists(), "{frequency} made {}", folder.display());
     }
     let folder = scratch("frequency_at_maximum").join("out");
@@ -264,24 +278,43 @@ fn frequencies_outside_the_range_are_refused() {
 #[test]
 fn tables_with_numbers_out_of_range_are_refused() {
     let table2 = root().join("tests/fixtures/inductor_table2.csv");
+    let grid = "is under the kit's drawing grid (minimum 0.005 um";
+    let largest = "is over the largest cell of 1000 um a side";
     let cases = [
-        ("table1_dout_1e300.csv", "dout = 1e300 is over the largest cell of 1000 um a side"),
-        ("table1_turns_20000.csv", "n = 20000 is over 125 turns"),
-        ("table1_dout_nan.csv", "\"nan\" in \"3,5.0,5,nan,3.0\" is not a finite number"),
-        ("table1_garbled.csv", "cannot be read"),
-        ("table1_missing.csv", "cannot be read (no such file or directory)"),
+        ("table1_dout_1e300.csv", format!("line 5: inductor 3, dout_um = 1e300 {largest}")),
+        ("table1_dout_past_largest.csv", format!("line 5: inductor 3, dout_um = 1000.005 {largest}")),
+        ("table1_w_1e-300.csv", format!("line 5: inductor 3, w_um = 1e-300 {grid}")),
+        ("table1_s_1e-300.csv", format!("line 5: inductor 3, s_um = 1e-300 {grid}")),
+        ("table1_w_under_grid.csv", format!("line 5: inductor 3, w_um = 0.0049 {grid}")),
+        ("table1_turns_20000.csv", "n = 20000 is over 125 turns".to_string()),
+        ("table1_dout_nan.csv", "\"nan\" in \"3,5.0,5,nan,3.0\" is not a finite number".to_string()),
+        ("table1_garbled.csv", "cannot be read".to_string()),
+        ("table1_missing.csv", "cannot be read (no such file or directory)".to_string()),
     ];
     for (case, fragment) in cases {
         let table = input(case);
         let folder = scratch(&format!("table_{case}")).join("out");
-        refused(&["inductors", text(&table), "1e9", text(&folder)], &folder, &[text(&table), fragment]);
+        refused(&["inductors", text(&table), "1e9", text(&folder)], &folder, &[text(&table), &fragment]);
         assert!(!folder.exists());
         let study = folder.with_file_name("study.md");
-        refused(&["study", text(&table), text(&table2), text(&study)], &folder, &[text(&table), fragment]);
+        refused(&["study", text(&table), text(&table2), text(&study)], &folder, &[text(&table), &fragment]);
         assert!(!study.exists());
     }
-    let folder = scratch("table_dout_1000").join("out");
-    written(&["inductors", text(&input("table1_dout_1000.csv")), "1e9", text(&folder)]);
+}
+
+/// A length of exactly the grid and a dout of exactly the largest cell are
+/// taken by both commands.
+#[test]
+fn tables_at_their_limits_are_taken() {
+    let table2 = root().join("tests/fixtures/inductor_table2.csv");
+    for case in ["table1_dout_1000.csv", "table1_w_at_grid.csv", "table1_s_at_grid.csv"] {
+        let folder = scratch(&format!("table_{case}")).join("out");
+        written(&["inductors", text(&input(case)), "1e9", text(&folder)]);
+        assert_eq!(snapshot(&folder).len(), 15, "{case}");
+        let study = folder.with_file_name("study.md");
+        written(&["study", text(&input(case)), text(&table2), text(&study)]);
+        assert!(study.is_file(), "{case}");
+    }
 }
 
 // COMMANDS

@@ -1,7 +1,8 @@
 use std::path::Path;
 
 use super::{asgaran, greenhouse, jenei, mohan, Spiral, Terms};
-use crate::Error;
+use crate::error::number;
+use crate::{tech, Error};
 
 /// Widest deviation of a closed form from our Greenhouse sum.
 pub const BAND: f64 = 0.15;
@@ -73,7 +74,9 @@ pub struct PaperValues {
 }
 
 // FIXTURES
-fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, Error> {
+/// The rows of a numbered table, each with its inductor, its line and its
+/// values after the first column.
+fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, usize, Vec<f64>)>, Error> {
     let shown = path.display().to_string();
     let failure = |line: usize, reason: String| Error::Table { file: shown.clone(), line, reason };
     let text = std::fs::read_to_string(path).map_err(|e| Error::unreadable(path, &e))?;
@@ -104,7 +107,7 @@ fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, Erro
                 Err(_) => return Err(failure(index + 1, format!("{field:?} in {line:?} is not a number"))),
             }
         }
-        rows.push((expected, values));
+        rows.push((expected, index + 1, values));
     }
     if rows.len() != GEOMETRIES as usize {
         return Err(failure(0, format!("holds {} inductors, not {GEOMETRIES}", rows.len())));
@@ -112,17 +115,34 @@ fn numbered_rows(path: &Path, header: &str) -> Result<Vec<(u32, Vec<f64>)>, Erro
     Ok(rows)
 }
 
+/// Table 1, each length held between the drawing grid and the largest cell
+/// before any model sees it. The grid is no spacing rule, so geometry 8
+/// (s = 1.5 um, under TM2.b) stays a model-only row.
 pub fn read_table1(path: &Path) -> Result<Vec<Geometry>, Error> {
-    Ok(numbered_rows(path, TABLE1_HEADER)?
-        .into_iter()
-        .map(|(number, v)| Geometry { number, s_um: v[0], w_um: v[1], dout_um: v[2], n: v[3] })
-        .collect())
+    let grid = tech::GRID.um();
+    let largest = tech::CELL_MAX_SIDE.um();
+    let mut geometries = Vec::new();
+    for (inductor, line, v) in numbered_rows(path, TABLE1_HEADER)? {
+        for (column, value) in [("s_um", v[0]), ("w_um", v[1]), ("dout_um", v[2])] {
+            let rule = if value < grid {
+                format!("under the kit's drawing grid (minimum {grid} um, \"SG13G2 Open Source Layout Rules\", section 3.1)")
+            } else if value > largest {
+                format!("over the largest cell of {largest} um a side")
+            } else {
+                continue;
+            };
+            let reason = format!("inductor {inductor}, {column} = {} is {rule}", number(value));
+            return Err(Error::Table { file: path.display().to_string(), line, reason });
+        }
+        geometries.push(Geometry { number: inductor, s_um: v[0], w_um: v[1], dout_um: v[2], n: v[3] });
+    }
+    Ok(geometries)
 }
 
 pub fn read_table2(path: &Path) -> Result<Vec<PaperValues>, Error> {
     Ok(numbered_rows(path, TABLE2_HEADER)?
         .into_iter()
-        .map(|(number, v)| PaperValues { number, models_nh: [v[0], v[1], v[2], v[3]], simulator_nh: v[4] })
+        .map(|(number, _, v)| PaperValues { number, models_nh: [v[0], v[1], v[2], v[3]], simulator_nh: v[4] })
         .collect())
 }
 

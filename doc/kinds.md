@@ -33,7 +33,7 @@ Each count's maximum is in its kind's table of keys. The reasons are these.
 | `instance` | `block` | the instances of the least cell that fit side by side inside the largest cell |
 | `nets` | `block` | a net for each of the four ports of that many instances of the least cell |
 
-The inductor models take at most 125 turns, the most that the largest cell holds at the least TopMetal2 pitch of TM2.a and TM2.b (2 um and 2 um), and no length over 1000 um. `piploom inductors` takes Rs at up to 100 GHz, a decade above the RF group's bands.
+The inductor models take at most 125 turns, the most that the largest cell holds at the least TopMetal2 pitch of TM2.a and TM2.b (2 um and 2 um), and no length over 1000 um. `piploom study` and `piploom inductors` refuse a Table 1 row whose s, w or dout lies under the kit's drawing grid of 0.005 um or over the largest cell, naming the file, the line, the inductor and the column, before any model runs. The grid is no spacing rule, so geometry 8 (s = 1.5 um, under TM2.b) stays a model-only row. `piploom inductors` takes Rs at up to 100 GHz, a decade above the RF group's bands, and a frequency that starts with a hyphen reaches the same check.
 
 The least cell we draw is a `mos` of one NMOS finger 0.3 um by 0.13 um without dummies, 2.670 um by 4.670 um (`tests/cases/block/least.toml`). 374 by 214 of them, 80036, fit inside the largest cell, and with four ports each they make at most 320144 nets.
 
