@@ -16,7 +16,7 @@ EXTRACTED := $(EXTRACTED:%=build/lumped/%.spice)
 FIGURES := $(EXTRACTED:build/lumped/%.spice=build/figures/%.txt)
 SOURCES := Cargo.toml $(wildcard src/*.rs src/*/*.rs src/*/*/*.rs)
 
-.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test tables size compare compare-test ota-post-test signoff clean
+.PHONY: all views study inductors figures fixtures check test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test tables size compare compare-test ota-post-test biquad biquad-test signoff clean
 .DELETE_ON_ERROR:
 
 all: views study inductors
@@ -138,14 +138,24 @@ compare: views
 # The HD3 and settling figures of the ota benches, against hand-built inputs
 ota-post-test:
 	$(PYTHON_EXE) tests/ota_post_test.py
+	$(PYTHON_EXE) tests/ota_trim_test.py
 
 compare-test: views
 	$(PYTHON_EXE) tests/compare_test.py $(BLOCK_NETLIST)
 
+# FOUR TRANSCONDUCTORS
+# The biquad bench has no row, so signoff's sim prints its figures at every
+# corner, and the DC gain at tt is held to 1 / (1 + 2/A + 4/A^2).
+biquad: views
+	signoff sim signoff/piploom.toml biquad --schematic
+
+biquad-test: biquad
+	$(PYTHON_EXE) tests/biquad_gain_test.py
+
 signoff: views build/figures/spirals.md
 	signoff run signoff/piploom.toml
 
-check: test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test compare compare-test ota-post-test build/figures/spirals.md
+check: test rules rules-test matching matching-test tables-test readback readback-test figures-test peer peer-test compare compare-test ota-post-test biquad biquad-test build/figures/spirals.md
 	signoff run signoff/piploom.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

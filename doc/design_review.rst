@@ -118,3 +118,37 @@ A second reading of the plan and the specification found five cases. Each held f
      - IBIAS times Ra is 38 mV, so a 5.1 mV replica offset moves G Ra to 1.15 and can take the trimmed supply current past 800 uA.
      - Not built yet
      - ``unbuilt:cell:gm_tune``. The replica offset is budgeted, and the trimmed ac and supply benches run over mismatch at the hot slow-RC corners.
+
+Third round
+-----------
+
+The third review of the plan ("piploom plan review", Third round) ran the kit's models on a stripped pair and on four ideal transconductors and showed five faults, R15 to R19. The plan was fixed for each. The table gives what now covers each one in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 45
+
+   * - Case
+     - Fault and failing case
+     - Status
+     - Test or run that covers it
+   * - R15
+     - The sizing took G = gm / (1 + gm Rdeg/2) and left out gmb and gds, so it asked too little current of the pair at the hot corners.
+     - Built
+     - The sizing solves the pair with VDS = VGS and VSB = VCM - VGS from tables in VSB and at low VDS and uses the whole expression. ``the_pair_current_at_code_seven_matches_a_direct_run`` in ``tests/sizing.rs`` holds its pair current at ff_hot_slow_rc, code 7, to a bisection of the drawn pair in ngspice within 10 %. The last run gave 49.75 uA against 49.39 uA at G = 310.0 uS.
+   * - R16
+     - Each integrating node carries two output conductances, so H(0) = 1 / (1 + 2/A + 4/A^2), and the built transconductor's 23.9 dB gave -1.17 dB.
+     - Built
+     - A cross-coupled pair with its tail at VTUNE cancels most of the output conductance. ``make biquad`` prints the four-transconductor bench at nine corners, and ``make biquad-test`` holds its DC gain at tt to the formula within 0.1 dB, with the drawn transconductor and with a copy without the cross-coupled pair.
+   * - R17
+     - The offset estimate left out the tails, and the replica budget was worked at 153 mV where code 7 at the hot wcs corners drives 132.5 mV.
+     - Built
+     - The estimate counts the tails through (1 + e) Rdeg/2. ``the_offset_estimate_matches_a_mismatch_run_within_thirty_percent`` holds it at tt to 40 samples of ``ota_offset`` within 30 %. The sizing prints the replica error at code 7 at ss_hot and ff_hot_slow_rc. The tune_g row with mismatch belongs to ``gm_tune`` and is not built yet.
+   * - R18
+     - The HD3 bench held the outputs at VCM, while G1 and G3 see their drains swing against their gates.
+     - Built, missed
+     - ``ota_hd3`` runs both forms at nine corners and its row takes the worse. The swinging form misses at every corner, worst -37.16 dBc at ff_hot. It stays listed as ``piploom:spec:ota_hd3/schematic``, and the bench of four as ``miss:biquad_hd3``.
+   * - R19
+     - Binary Ra segments with bypass switches would carry IBIAS through switches whose resistance runs from 129 ohm to 87.5 kohm.
+     - Not built yet
+     - The option is out of the plan. The decoder and the trim's fc at every code belong to ``gm_tune`` and the filter, listed as ``unbuilt:cell:gm_tune``.

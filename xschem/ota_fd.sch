@@ -705,3 +705,63 @@ C {devices/lab_pin.sym} -640 230 0 0 {name=l171 lab=VSS}
 C {devices/lab_pin.sym} -600 260 0 1 {name=l172 lab=VSS}
 C {devices/lab_pin.sym} -640 290 0 0 {name=l173 lab=VSS}
 C {devices/lab_pin.sym} -640 260 0 0 {name=l174 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 700 0 0 {name=MXA
+l=8u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 670 0 1 {name=l175 lab=VOUTP}
+C {devices/lab_pin.sym} 980 700 0 0 {name=l176 lab=VOUTN}
+C {devices/lab_pin.sym} 1020 730 0 1 {name=l177 lab=CROSS}
+C {devices/lab_pin.sym} 1020 700 0 1 {name=l178 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MXB
+l=8u
+w=4u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 670 0 1 {name=l179 lab=VOUTN}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l180 lab=VOUTP}
+C {devices/lab_pin.sym} 1220 730 0 1 {name=l181 lab=CROSS}
+C {devices/lab_pin.sym} 1220 700 0 1 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MDX[1:0]
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 670 0 1 {name=l183 lab=CROSS}
+C {devices/lab_pin.sym} 1380 700 0 0 {name=l184 lab=VSS}
+C {devices/lab_pin.sym} 1420 730 0 1 {name=l185 lab=CROSS}
+C {devices/lab_pin.sym} 1420 700 0 1 {name=l186 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 900 0 0 {name=MXT
+l=2u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 870 0 1 {name=l187 lab=CROSS}
+C {devices/lab_pin.sym} 980 900 0 0 {name=l188 lab=VTUNE}
+C {devices/lab_pin.sym} 1020 930 0 1 {name=l189 lab=VSS}
+C {devices/lab_pin.sym} 1020 900 0 1 {name=l190 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 900 0 0 {name=MDXT[1:0]
+l=2u
+w=1.8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 870 0 1 {name=l191 lab=VSS}
+C {devices/lab_pin.sym} 1180 900 0 0 {name=l192 lab=VSS}
+C {devices/lab_pin.sym} 1220 930 0 1 {name=l193 lab=VSS}
+C {devices/lab_pin.sym} 1220 900 0 1 {name=l194 lab=VSS}

@@ -11,8 +11,8 @@ for file in "$models" "$spiceinit"; do
 done
 
 # DEVICES
-# POLARITY mirrors the gate and drain of the PMOS, whose source and body stay
-# at ground, so both decks take and print |VGS| and |VDS|.
+# POLARITY mirrors the gate, drain and body of the PMOS about its source at
+# ground, so both decks take and print |VGS|, |VDS| and |VSB|.
 device_name() {
     case $1 in
         nmos) echo sg13_lv_nmos ;;

@@ -1,11 +1,11 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [[ $# != 8 ]]; then
-    echo "usage: point.sh nmos|pmos tt|ss|ff TEMP_C L_UM W_UM VDS_V VGS_V FOLDER, with VDS_V and VGS_V as magnitudes" >&2
+if [[ $# != 9 ]]; then
+    echo "usage: point.sh nmos|pmos tt|ss|ff|sf|fs TEMP_C L_UM W_UM VDS_V VGS_V VSB_V FOLDER, with VDS_V, VGS_V and VSB_V as magnitudes" >&2
     exit 1
 fi
-device=$1 corner=$2 temperature=$3 length=$4 width=$5 drain=$6 gate=$7 folder=$8
+device=$1 corner=$2 temperature=$3 length=$4 width=$5 drain=$6 gate=$7 body=$8 folder=$9
 here=$(dirname "$0")
 source "$here/kit.sh"
 name=$(device_name "$device")
@@ -14,7 +14,7 @@ check_corner "$corner"
 prepare "$folder"
 sed -e "s#MODELS#$models#" -e "s#CORNER#$corner#g" -e "s#TEMPERATURE#$temperature#g" \
     -e "s#DEVICE#$name#g" -e "s#POLARITY#$(device_polarity "$device")#g" \
-    -e "s#LENGTH#$length#g" -e "s#WIDTH#$width#g" -e "s#DRAIN#$drain#g" -e "s#GATE#$gate#g" \
+    -e "s#LENGTH#$length#g" -e "s#WIDTH#$width#g" -e "s#DRAIN#$drain#g" -e "s#GATE#$gate#g" -e "s#BODY#$body#g" \
     "$here/point.cir" > "$folder/deck.cir"
 status=0
 simulate "$folder" || status=$?
@@ -25,7 +25,7 @@ if [[ -n $message ]]; then
 fi
 
 lines=$(grep "^point " "$folder/ngspice.out" || true)
-for quantity in id gm gds cgg; do
+for quantity in id gm gds gmb cgg; do
     if ! grep -q -E "^point $quantity -?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?$" <<< "$lines"; then
         echo "gmid: $folder/ngspice.out printed no finite $quantity" >&2
         exit 1

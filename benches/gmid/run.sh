@@ -7,8 +7,9 @@ source benches/gmid/kit.sh
 devices=(nmos pmos)
 corners=(tt ss ff sf fs)
 temperatures=(-40 27 125)
-# 5 lengths, 2 drain voltages and 121 gate voltages, as sweep.cir steps them
-points=1210
+# 5 lengths and 5 drain voltages, each with 121 gate voltages at VSB = 0 and
+# 61 at each of VSB = 0.2, 0.4 and 0.6 V, as sweep.cir steps them
+points=7600
 jobs_max=$(nproc)
 
 # RUNS
@@ -59,13 +60,13 @@ done
 
 # TABLES
 # Runs are taken corner by corner and temperature by temperature, and each
-# prints its points by length, VDS and VGS, so the rows come out sorted.
+# prints its points by length, VDS, VSB and VGS, so the rows come out sorted.
 mkdir -p tables
 for device in "${devices[@]}"; do
     table=tables/gmid_$device.csv
     {
-        echo "# Written by benches/gmid/run.sh from benches/gmid/sweep.cir with the kit's cornerMOSlv models, W = 10 um, ng = 1. Do not edit by hand."
-        echo "corner,temp_c,l_um,vds_v,vgs_v,gm_over_id,id_over_w_ua_um,gm_over_gds,cgg_over_w_ff_um"
+        echo "# Written by benches/gmid/run.sh from benches/gmid/sweep.cir with the kit's cornerMOSlv models, W = 10 um, ng = 1, VGS in 10 mV steps at VSB = 0 and in 20 mV steps at VSB = 0.2, 0.4 and 0.6 V. Do not edit by hand."
+        echo "corner,temp_c,l_um,vds_v,vsb_v,vgs_v,gm_over_id,id_over_w_ua_um,gm_over_gds,cgg_over_w_ff_um,gmb_over_gm"
         for corner in "${corners[@]}"; do
             for temperature in "${temperatures[@]}"; do
                 awk -v corner="$corner" -v temperature="$temperature" '

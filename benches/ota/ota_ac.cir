@@ -3,11 +3,10 @@
 * SUPPLIES
 VDD vdd 0 {vdd}
 VCM vcm 0 0.65
-VSEL on 0 {vdd}
-VOFF off 0 0
 
-* TUNING
+* TUNING AND TRIM
 .include $ROOT/benches/ota/tuning.inc
+.include $ROOT/benches/ota/trim.inc
 
 * TRANSCONDUCTOR, OUTPUTS HELD
 .param vd = 0
@@ -16,7 +15,7 @@ EHP hinp vcm drive_in 0 0.5
 EHN hinn vcm drive_in 0 -0.5
 VSTEPP hinp_step hinp {vd / 2}
 VSTEPN hinn_step hinn {-vd / 2}
-XHELD vdd 0 hinp_step hinn_step hp hn hp hn vcm vtune off off off on off off off off ota_fd
+XHELD vdd 0 hinp_step hinn_step hp hn hp hn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 VHP hp hold 0
 VHN hn hold 0
 VHOLD hold 0 0.65
@@ -25,7 +24,7 @@ HDIFF idiff 0 poly(2) VHP VHN 0 1 -1
 * TRANSCONDUCTOR, OUTPUTS FREE INTO 3 PF
 * Its own supply source gives its current.
 VDDFREE vdd_free 0 {vdd}
-XFREE vdd_free 0 hinp hinn outp outn outp outn vcm vtune off off off on off off off off ota_fd
+XFREE vdd_free 0 hinp hinn outp outn outp outn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 CLP outp 0 3p
 CLN outn 0 3p
 
@@ -35,7 +34,7 @@ set num_threads=1
 * Operating point at zero input
 op
 let i_zero = v(idiff)
-let g_ra = 4 * 10u / (v(ra0) - v(ra4))
+let g_ra = 4 * i(VRA4) / v(drive)
 let vtune_v = v(vtune)
 let vocm_mv = 1000 * ((v(outp) + v(outn)) / 2 - 0.65)
 let idd_ua = -1e6 * i(VDDFREE)
@@ -67,6 +66,5 @@ let g_us = 1e6 * (v(idiff) - op1.i_zero) / 0.01
 let g_error_pct = 100 * (g_us / (1e6 * op1.g_ra) - 1)
 echo "g_us = $&g_us"
 echo "g_error_pct = $&g_error_pct"
-echo "trim_code = 4"
 .endc
 .end

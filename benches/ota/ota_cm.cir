@@ -3,18 +3,17 @@
 * SUPPLIES
 VDD vdd 0 {vdd}
 VCM vcm 0 0.65
-VSEL on 0 {vdd}
-VOFF off 0 0
 
-* TUNING
+* TUNING AND TRIM
 .include $ROOT/benches/ota/tuning.inc
+.include $ROOT/benches/ota/trim.inc
 
 * LOOP-BREAK
 * Each sense input takes its output through an ideal buffer and a series
 * test source, so the loop stays closed at DC and the ratio of the two sides
 * of the source is the loop gain. A break of 1 GH and 1 F took minutes in
 * the pulse run at the hot corners.
-XBREAK vdd 0 vcm vcm bp bn sp sn vcm vtune off off off on off off off off ota_fd
+XBREAK vdd 0 vcm vcm bp bn sp sn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 CBP bp 0 3p
 CBN bn 0 3p
 EBP bp_buffer 0 bp 0 1
@@ -24,7 +23,7 @@ VIN sn bn_buffer dc 0 ac 1
 
 * PULSE
 * 1 uA for 50 ns into each output, a common-mode step of the node pair
-XPULSE vdd 0 vcm vcm outp outn outp outn vcm vtune off off off on off off off off ota_fd
+XPULSE vdd 0 vcm vcm outp outn outp outn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 CLP outp 0 3p
 CLN outn 0 3p
 IPP 0 outp pulse(0 1u 100n 1n 1n 49n 10)

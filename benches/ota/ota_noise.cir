@@ -3,17 +3,16 @@
 * SUPPLIES
 VDD vdd 0 {vdd}
 VCM vcm 0 0.65
-VSEL on 0 {vdd}
-VOFF off 0 0
 
-* TUNING
+* TUNING AND TRIM
 .include $ROOT/benches/ota/tuning.inc
+.include $ROOT/benches/ota/trim.inc
 
 * TRANSCONDUCTOR, OUTPUTS HELD
 VD drive_in 0 dc 0 ac 1
 EHP hinp vcm drive_in 0 0.5
 EHN hinn vcm drive_in 0 -0.5
-XHELD vdd 0 hinp hinn hp hn hp hn vcm vtune off off off on off off off off ota_fd
+XHELD vdd 0 hinp hinn hp hn hp hn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 VHP hp hold 0
 VHN hn hold 0
 VHOLD hold 0 0.65
@@ -32,6 +31,5 @@ echo "vn_1mhz_nv = $&vn_1mhz_nv"
 setplot noise2
 let vn_uvrms = 1e6 * inoise_total
 echo "vn_uvrms = $&vn_uvrms"
-echo "trim_code = 4"
 .endc
 .end

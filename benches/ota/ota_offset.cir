@@ -1,19 +1,18 @@
-* ota_offset: input-referred offset of ota_fd under mismatch, at the middle code
+* ota_offset: input-referred offset of ota_fd under mismatch, at the trim code
 
 * SUPPLIES
 VDD vdd 0 {vdd}
 VCM vcm 0 0.65
-VSEL on 0 {vdd}
-VOFF off 0 0
 
-* TUNING
+* TUNING AND TRIM
 .include $ROOT/benches/ota/tuning.inc
+.include $ROOT/benches/ota/trim.inc
 
 * TRANSCONDUCTOR, OUTPUTS HELD
 .param vd = 0
 VSTEPP hinp vcm {vd / 2}
 VSTEPN hinn vcm {-vd / 2}
-XHELD vdd 0 hinp hinn hp hn hp hn vcm vtune off off off on off off off off ota_fd
+XHELD vdd 0 hinp hinn hp hn hp hn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 VHP hp hold 0
 VHN hn hold 0
 VHOLD hold 0 0.65
@@ -31,6 +30,5 @@ op
 let g = (v(idiff) - op1.i_zero) / 0.01
 let vos_mv = -1000 * op1.i_zero / g
 echo "vos_mv = $&vos_mv"
-echo "trim_code = 4"
 .endc
 .end

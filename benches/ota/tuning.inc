@@ -4,18 +4,20 @@
 .options rshunt=1e12
 
 * The plan's replica loop with an ideal error amplifier: IBIAS through four
-* Rdeg strings at tap T3 drives a replica, whose output current difference
-* is held at 4 IBIAS. G is then 1 / Ra at every corner.
+* Ra strings drives a replica with the voltage from each string's A to the
+* tap of the trim code, and the replica's output current difference is held
+* at 4 IBIAS. G is then 1 / Ra at every corner and code. The strings and the
+* SEL nets come from the trim include.
 IBIAS 0 ra0 10u
-XRA1 ra0 t1_0 t1_1 t1_2 ra1 t1_4 t1_5 t1_6 t1_7 0 ota_rdeg
-XRA2 ra1 t2_0 t2_1 t2_2 ra2 t2_4 t2_5 t2_6 t2_7 0 ota_rdeg
-XRA3 ra2 t3_0 t3_1 t3_2 ra3 t3_4 t3_5 t3_6 t3_7 0 ota_rdeg
-XRA4 ra3 t4_0 t4_1 t4_2 ra4 t4_4 t4_5 t4_6 t4_7 0 ota_rdeg
+XRA1 ra0 ra1 sense1 ra_string
+XRA2 ra1 ra2 sense2 ra_string
+XRA3 ra2 ra3 sense3 ra_string
+XRA4 ra3 ra4 sense4 ra_string
 VRA4 ra4 0 0
-EDRIVE drive 0 ra0 ra4 1
+BDRIVE drive 0 V = v(sense1) + v(sense2) + v(sense3) + v(sense4)
 ERP rinp vcm drive 0 0.5
 ERN rinn vcm drive 0 -0.5
-XREPLICA vdd 0 rinp rinn rhp rhn rhp rhn vcm vtune off off off on off off off off ota_fd
+XREPLICA vdd 0 rinp rinn rhp rhn rhp rhn vcm vtune sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 ota_fd
 VRHP rhp rhold 0
 VRHN rhn rhold 0
 VRHOLD rhold 0 0.65
@@ -24,4 +26,3 @@ BTUNE vtune_amp 0 V = max(0, min(0.9, 1e5 * (40u - (i(VRHP) - i(VRHN)))))
 * The loop's own pole, far below the band, as the tuning block's capacitor gives
 RTUNE vtune_amp vtune 1Meg
 CTUNE vtune 0 100p
-

@@ -44,3 +44,16 @@ pub fn refusal(name: &str, fragments: &[&str]) -> String {
     }
     message
 }
+
+/// The width and length of a cell's first device in its netlist from
+/// `make views`, the drawn size of one side.
+pub fn drawn(cell: &str) -> piploom::sizing::Device {
+    let path = root().join("build/spice").join(format!("{cell}.spice"));
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{}: {e}; run make views first", path.display()));
+    let line = text.lines().find(|line| line.starts_with("XM")).unwrap_or_else(|| panic!("{} holds no device", path.display()));
+    let value = |key: &str| -> f64 {
+        let word = line.split_whitespace().find_map(|word| word.strip_prefix(key)).unwrap_or_else(|| panic!("no {key} in {line:?}"));
+        word.trim_end_matches('u').parse().unwrap_or_else(|_| panic!("unparsed {word:?} in {line:?}"))
+    };
+    piploom::sizing::Device { w_um: value("w="), l_um: value("l=") }
+}

@@ -9,6 +9,8 @@
 .include spice/ota_cm_sense.spice
 .include spice/ota_cm_tail.spice
 .include spice/ota_cm_diode.spice
+.include spice/ota_cross.spice
+.include spice/ota_cross_tail.spice
 .include spice/ota_fd.spice
 
 VDD vdd 0 1.2
