@@ -1,7 +1,9 @@
-* Every node gets 1e12 ohm to ground. Without it the operating point with
-* the extracted leaves at ss_cold_fast_rc reported a singular matrix at a
-* node of Rdeg, failed gmin stepping and ran for minutes.
-.options rshunt=1e12
+* Pivots down to 1e-17 are taken. The extracted Rdeg holds each rppd body
+* as a node with only capacitance, which signoff ties to ground with 1e15
+* ohm, below the default pivtol of 1e-13. Under the default the operating
+* point filled the matrix, took minutes and at ss_cold_fast_rc hit a singular
+* matrix at a head of the string, xfree.xrdeg.net_47_33_3_65.
+.options pivtol=1e-17
 
 * The plan's replica loop with an ideal error amplifier: IBIAS through four
 * Ra strings drives a replica with the voltage from each string's A to the

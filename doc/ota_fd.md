@@ -134,6 +134,7 @@ Each bench is a plain ngspice deck in `benches/ota/`, run by signoff at every co
 - In the filter G1 and G3 see their drains swing against their gates. The swinging form of `ota_hd3` drives VOUTN, the drain of the device whose gate is VINP, 50 mV peak against VINP, and VOUTP the other way.
 - `ota_cm` opens the loop by feeding each sense input from its output through an ideal buffer and a series test source. The loop stays closed at DC, and the loop gain is minus the ratio of the output to the sense input.
 - The settling time runs from the start of the pulse until the output common mode stays within 1 mV of its value at the end of the run. A record still outside the band in its last tenth fails.
+- With the extracted Rdeg the benches ran for minutes, and at ss_cold_fast_rc the operating point hit a singular matrix at a head of the string. The string is sound. Magic gives each rppd body a node that carries only capacitance, and signoff ties each such node to ground with 1e15 ohm, below ngspice's default pivot threshold of 1e-13. `tuning.inc` sets `pivtol=1e-17` and no longer puts 1e12 ohm on every node. Against the earlier `rshunt`, the figures moved by less than 0.001 %, except offsets near zero, and `ota_ac` at ss_cold_fast_rc ran in 5.0 s where without either option it took 693 s.
 - The offset bench runs at the trim's code too. Under mismatch the trim at tt picks code 4 where the run without mismatch picks 3, so each sample sits at its own code.
 - `biquad` has no row. `make biquad` prints it at nine corners through `signoff sim`, and `make biquad-test` holds its DC gain at tt to 1 / (1 + 2/A + 4/A^2) with A from `ota_ac` at tt, within 0.1 dB. A is near 56 dB there, where 2/A and 1/A differ by hundredths of a dB, so the test also runs both benches on a copy without the cross-coupled pair, where A is near 27 dB and the two differ by 0.4 dB. Its last run gave -0.020 dB against -0.027 dB and -0.825 dB against -0.828 dB.
 - `make ota-post-test` holds `fourier.py` to hand-written `fourier` tables in both forms, with the row just past -45 dBc in each form, the worse form and the least VDS taken in both orders, and to garbled, short, NaN and missing tables and VDS lines. `tests/ota_trim_test.py` runs the include with ideal strings and capacitor, puts fc 0.01 % either side of the boundaries between codes 0 and 1, 3 and 4, and 6 and 7 and past both ends, and checks the code, the SEL nets and the replica's Ra. A missing string, a negative Ra and a zero C each fail. `settle.py` keeps its cases.
