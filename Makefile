@@ -127,21 +127,26 @@ peer-test:
 tables-test:
 	$(PYTHON_EXE) tests/cut_tables_test.py
 
-# The transconductor's schematic against piploom's netlist of it, device by
-# device, by netgen. SCHEMATIC may also be a netlist written from the schematic.
+# The schematics of the transconductor and of the trim decoder against
+# piploom's netlists of them, device by device, by netgen. SCHEMATIC and
+# DECODE_SCHEMATIC may also be netlists written from the schematics.
 SCHEMATIC ?= xschem/ota_fd.sch
 BLOCK_NETLIST ?= build/spice/ota_fd.spice
+DECODE_SCHEMATIC ?= xschem/tune_decode.sch
+DECODE_NETLIST ?= build/spice/tune_decode.spice
 
 compare: views
 	bash scripts/compare.sh $(SCHEMATIC) $(BLOCK_NETLIST) build/compare/ota_fd
+	bash scripts/compare.sh $(DECODE_SCHEMATIC) $(DECODE_NETLIST) build/compare/tune_decode
 
-# The HD3 and settling figures of the ota benches, against hand-built inputs
+# The figures of the ota bench scripts and the trim include, against
+# hand-built inputs
 ota-post-test:
 	$(PYTHON_EXE) tests/ota_post_test.py
 	$(PYTHON_EXE) tests/ota_trim_test.py
 
 compare-test: views
-	$(PYTHON_EXE) tests/compare_test.py $(BLOCK_NETLIST)
+	$(PYTHON_EXE) tests/compare_test.py $(BLOCK_NETLIST) $(DECODE_NETLIST)
 
 # FOUR TRANSCONDUCTORS
 # The biquad bench has no row, so signoff's sim prints its figures at every

@@ -8,6 +8,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "scripts", "compare.sh")
 SCHEMATIC = os.path.join(ROOT, "xschem", "ota_fd.sch")
 NETLIST = os.path.join(ROOT, "build", "spice", "ota_fd.spice")
+DECODE_SCHEMATIC = os.path.join(ROOT, "xschem", "tune_decode.sch")
+DECODE_NETLIST = os.path.join(ROOT, "build", "spice", "tune_decode.spice")
 FOLDER = os.path.join(ROOT, "build", "compare", "cases")
 MATCH = "Final result: Circuits match uniquely."
 NUMBER = re.compile(r"^([\d.]+)([a-z]*)$")
@@ -57,7 +59,7 @@ def cut(lines, device):
 
 # Each case: the change to the schematic's netlist, the verdict and a text
 # that shows the verdict was reached for the planted reason.
-CASES = {
+OTA_CASES = {
     "unchanged": (lambda lines: lines, "pass", MATCH),
     "wrong_w": (lambda lines: resized(lines, "XMA", "w", lambda w: 0.8 * w), "fail", " w circuit1:"),
     "wrong_ng": (lambda lines: resized(lines, "XMS3", "ng", lambda ng: ng / 2), "fail", " ng circuit1:"),
@@ -66,6 +68,15 @@ CASES = {
     "two_nets_swapped": (lambda lines: drains_swapped(lines, "XMS2", "XMS3"), "fail", "failed pin matching"),
     "device_missing": (lambda lines: dropped(lines, "XMDB[0]"), "fail", "Netlists do not match."),
     "garbled": (lambda lines: cut(lines, "XMS3"), "fail", "netgen: "),
+}
+
+# The swap hangs the NMOS stack of SEL5's NAND on SEL2_BAR and the other way
+# round, which no renaming of nets undoes.
+DECODE_CASES = {
+    "unchanged": (lambda lines: lines, "pass", MATCH),
+    "wrong_w": (lambda lines: resized(lines, "XMNSEL[3]", "w", lambda w: 0.8 * w), "fail", " w circuit1:"),
+    "two_nets_swapped": (lambda lines: drains_swapped(lines, "XMNNAND2[5]", "XMNNAND2[2]"), "fail", "Netlists do not match."),
+    "device_missing": (lambda lines: dropped(lines, "XMPNAND0[6]"), "fail", "Netlists do not match."),
 }
 
 
@@ -83,8 +94,8 @@ def problems(verdict, says, result):
     return found
 
 
-def compare(schematic, netlist, name):
-    run = os.path.join(FOLDER, "runs", name)
+def compare(schematic, netlist, folder, name):
+    run = os.path.join(folder, "runs", name)
     return subprocess.run(["bash", SCRIPT, schematic, netlist, run], capture_output=True, text=True)
 
 
@@ -97,47 +108,60 @@ def report(name, found, result):
     return True
 
 
-def main():
-    netlist = sys.argv[1] if len(sys.argv) > 1 else NETLIST
-    shutil.rmtree(FOLDER, ignore_errors=True)
-    os.makedirs(FOLDER)
+def check(design, schematic, netlist, cases):
+    folder = os.path.join(FOLDER, design)
+    os.makedirs(folder)
     passed, failed = 0, 0
 
     # SCHEMATIC
-    result = compare(SCHEMATIC, netlist, "schematic")
-    if not report("schematic", problems("pass", MATCH, result), result):
-        print("0 passed, 1 failed")
-        return 1
+    result = compare(schematic, netlist, folder, "schematic")
+    if not report(f"{design}/schematic", problems("pass", MATCH, result), result):
+        return 0, 1
     passed += 1
-    with open(os.path.join(FOLDER, "runs", "schematic", "schematic.spice")) as stream:
+    with open(os.path.join(folder, "runs", "schematic", "schematic.spice")) as stream:
         original = stream.read().splitlines()
 
     # PLANTED CHANGES
-    for name, (change, verdict, says) in CASES.items():
+    for name, (change, verdict, says) in cases.items():
         try:
             lines = change(list(original))
         except Unplanted as error:
             failed += 1
-            print(f"FAIL {name}: not planted, {error}")
+            print(f"FAIL {design}/{name}: not planted, {error}")
             continue
-        path = os.path.join(FOLDER, f"{name}.spice")
+        path = os.path.join(folder, f"{name}.spice")
         with open(path, "w") as stream:
             stream.write("\n".join(lines) + "\n")
-        result = compare(path, netlist, name)
-        if report(name, problems(verdict, says, result), result):
+        result = compare(path, netlist, folder, name)
+        if report(f"{design}/{name}", problems(verdict, says, result), result):
             passed += 1
         else:
             failed += 1
 
     # MISSING FILES
-    absent = os.path.join(FOLDER, "absent.spice")
-    for name, arguments in (("missing_schematic_netlist", (absent, netlist)), ("missing_block_netlist", (SCHEMATIC, absent))):
-        result = compare(*arguments, name)
-        if report(name, problems("fail", "no file", result), result):
+    absent = os.path.join(folder, "absent.spice")
+    for name, arguments in (("missing_schematic_netlist", (absent, netlist)), ("missing_block_netlist", (schematic, absent))):
+        result = compare(*arguments, folder, name)
+        if report(f"{design}/{name}", problems("fail", "no file", result), result):
             passed += 1
         else:
             failed += 1
+    return passed, failed
 
+
+def main():
+    netlist = sys.argv[1] if len(sys.argv) > 1 else NETLIST
+    decode_netlist = sys.argv[2] if len(sys.argv) > 2 else DECODE_NETLIST
+    shutil.rmtree(FOLDER, ignore_errors=True)
+    os.makedirs(FOLDER)
+    passed, failed = 0, 0
+    for design, schematic, block, cases in (
+        ("ota_fd", SCHEMATIC, netlist, OTA_CASES),
+        ("tune_decode", DECODE_SCHEMATIC, decode_netlist, DECODE_CASES),
+    ):
+        design_passed, design_failed = check(design, schematic, block, cases)
+        passed += design_passed
+        failed += design_failed
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
 

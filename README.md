@@ -8,7 +8,8 @@ piploom compiles typed cell descriptions into layout, abstract and netlist views
 make          # builds the crate, every view of every cell into build/ and doc/inductor_study.md
 make rules    # the layout rule script on every GDS in build/gds
 make figures  # ngspice figures of every spiral into doc/spirals.md
-make compare  # the xschem schematic of ota_fd against piploom's netlist, by netgen
+make compare  # the xschem schematics of ota_fd and tune_decode against piploom's netlists, by netgen
+make biquad   # four ota_fd with ideal capacitors at nine corners, by signoff sim
 make size     # the transconductor's sizing from tables/, into its leaf cells in cells/
 make check    # cargo test, the rule, matching, table-cutting, compare and bench-script checks with their tests, then signoff run signoff/piploom.toml, then prints signoff/pending
 ```
@@ -22,7 +23,7 @@ make check    # cargo test, the rule, matching, table-cutting, compare and bench
 | `signoff` | the project's sign-off: DRC, LVS, extraction and LEF checks of every cell, the specification's rows and the planted faults |
 | Rust and cargo | the crate |
 | ngspice, Magic, netgen, KLayout | run by `signoff` |
-| xschem and netgen | `make compare`, the schematic of `ota_fd` against piploom's netlist (`doc/ota_fd.md`) |
+| xschem and netgen | `make compare`, the schematics of `ota_fd` and `tune_decode` against piploom's netlists (`doc/ota_fd.md`, `doc/gm_tune.md`) |
 | IHP SG13G2 under `$PDK_ROOT` | layers, rules and device models |
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. No release is cut while that list holds a row.
@@ -49,7 +50,12 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `ota_cm_tail` | `mos` | NMOS tail of a sense pair, one finger of `ota_tail`, written by `piploom size tables cells` (`doc/ota_fd.md`) | 9.81 by 14.97 |
 | `ota_cm_diode` | `mos` | PMOS diode of the common-mode loop, one finger of `ota_load`, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.83 by 15.39 |
 | `ota_switch` | `mos` | NMOS switch from an Rdeg tap to the source, written by `piploom size tables cells` (`doc/ota_fd.md`) | 7.26 by 9.69 |
-| `ota_fd` | `block` | the fully differential transconductor, 20 instances of the eight `ota_` leaves, with its xschem schematic; no layout yet (`doc/ota_fd.md`) | |
+| `ota_cross` | `diff_pair` | NMOS cross-coupled pair at the outputs of ota_fd, 4 fingers of 1 um by 8 um a side, written by `piploom size tables cells` (`doc/ota_fd.md`) | 85.96 by 7.17 |
+| `ota_cross_tail` | `mos` | NMOS tail of the cross-coupled pair, gate VTUNE, written by `piploom size tables cells` (`doc/ota_fd.md`) | 9.81 by 6.77 |
+| `ota_fd` | `block` | the fully differential transconductor, 22 instances of the ten `ota_` leaves, with its xschem schematic; no layout yet (`doc/ota_fd.md`) | |
+| `dec_nmos` | `mos` | NMOS of the trim decoder, 2 fingers of 0.3 um by 0.13 um (`doc/gm_tune.md`) | 4.20 by 5.27 |
+| `dec_pmos` | `mos` | PMOS of the trim decoder, 2 fingers of 0.6 um by 0.13 um (`doc/gm_tune.md`) | 5.22 by 5.99 |
+| `tune_decode` | `block` | the 3-to-8 trim decoder, static CMOS of 76 `dec_` instances, with its xschem schematic; no layout yet (`doc/gm_tune.md`) | |
 | `spiral_g01` | `spiral` | 3 turns, w 15 um, s 3 um, dout 145 um, Ls 0.9348 nH, Rs 1.4790 ohm at 1 GHz | 156.86 by 158.86 |
 | `spiral_g02` | `spiral` | 6 turns, w 5 um, s 2 um, dout 300 um, Ls 18.9774 nH, Rs 23.0836 ohm at 1 GHz | 311.86 by 313.86 |
 | `spiral_g03` | `spiral` | 3 turns, w 5 um, s 5 um, dout 100 um, Ls 0.9424 nH, Rs 3.7168 ohm at 1 GHz | 111.86 by 113.86 |
