@@ -54,7 +54,7 @@ const DECISIONS: &[(&str, Evidence)] = &[
     // The block and its schematic come first, and its layout with the block
     // kind's layout walk.
     ("cell:ota_fd", Evidence::Files(&["src/kinds/block/layout.rs"])),
-    ("cell:gm_tune", Evidence::Files(&["cells/gm_tune.toml", "xschem/gm_tune.sch"])),
+    ("cell:gm_tune", Evidence::Files(&["src/kinds/block/layout.rs"])),
     ("cell:gmc_lpf", Evidence::Files(&["cells/gmc_lpf.toml", "xschem/gmc_lpf.sch"])),
     ("tool:netlister", Evidence::Files(&["src/netlist/mod.rs"])),
     ("model:greenhouse", Evidence::Files(&["src/inductor/greenhouse.rs"])),

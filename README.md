@@ -56,6 +56,28 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/piploom.toml` is si
 | `dec_nmos` | `mos` | NMOS of the trim decoder, 2 fingers of 0.3 um by 0.13 um (`doc/gm_tune.md`) | 4.20 by 5.27 |
 | `dec_pmos` | `mos` | PMOS of the trim decoder, 2 fingers of 0.6 um by 0.13 um (`doc/gm_tune.md`) | 5.22 by 5.99 |
 | `tune_decode` | `block` | the 3-to-8 trim decoder, static CMOS of 76 `dec_` instances, with its xschem schematic; no layout yet (`doc/gm_tune.md`) | |
+| `tune_bias_n` | `mos` | NMOS unit diode and mirror unit of IBIAS, 7.63 um by 1.91 um (`doc/gm_tune.md`) | 9.54 by 12.60 |
+| `tune_bias_p` | `mos` | PMOS diode of the sourcing mirrors, 7.63 um by 1.91 um (`doc/gm_tune.md`) | 10.56 by 13.02 |
+| `tune_cascode_n` | `mos` | NMOS cascode of the IBIAS diode and its reference branch, 10 um by 0.5 um (`doc/gm_tune.md`) | 5.31 by 14.97 |
+| `tune_sink_cascode` | `mos` | NMOS cascode of the target and drive sinks, 2 fingers of 10 um by 0.5 um (`doc/gm_tune.md`) | 5.68 by 14.97 |
+| `tune_target_n` | `mos` | NMOS target sink of 2 IBIAS at the replica's VOUTP, 2 mirror units (`doc/gm_tune.md`) | 11.32 by 12.60 |
+| `tune_target_p` | `mos` | PMOS target source of 2 IBIAS into the replica's VOUTN, 2 mirror units (`doc/gm_tune.md`) | 12.34 by 13.02 |
+| `tune_drive_n` | `mos` | NMOS drive sink of 2 IBIAS from the low Ra string, 2 mirror units (`doc/gm_tune.md`) | 11.32 by 12.60 |
+| `tune_drive_p` | `mos` | PMOS drive source of 2 IBIAS into the high Ra string, 2 mirror units (`doc/gm_tune.md`) | 12.34 by 13.02 |
+| `tune_switch` | `mos` | NMOS sense switch from an Ra tap to the replica's input, 8 fingers of 4.72 um by 0.13 um (`doc/gm_tune.md`) | 7.26 by 9.69 |
+| `tune_cm_diode` | `mos` | PMOS diode of the replica's common-mode correction, 10 um by 2 um (`doc/gm_tune.md`) | 10.83 by 15.39 |
+| `tune_cm_source` | `mos` | PMOS source of the common-mode correction into each replica output, 8.5 um by 2 um (`doc/gm_tune.md`) | 10.83 by 13.89 |
+| `tune_amp_pair` | `diff_pair` | NMOS input pair of the error amplifier, 4 fingers of 10 um by 1 um a side, split sources (`doc/gm_tune.md`) | 14.85 by 32.28 |
+| `tune_amp_tail` | `mos` | NMOS tail of the error amplifier, 7.63 um by 7.64 um (`doc/gm_tune.md`) | 26.73 by 12.60 |
+| `tune_amp_degeneration` | `res_array` | rppd degeneration of the error amplifier, 29 units of 0.5 um by 20 um (`doc/gm_tune.md`) | 26.76 by 26.36 |
+| `tune_amp_p` | `mos` | PMOS loads and mirrors of the error amplifier, 10 um by 2 um (`doc/gm_tune.md`) | 10.83 by 15.39 |
+| `tune_amp_n` | `mos` | NMOS output mirror of the error amplifier, 4 um by 4 um (`doc/gm_tune.md`) | 15.81 by 8.97 |
+| `tune_comp` | `cap_array` | Miller capacitor of the tuning loop, 12 cap_cmim units with C1 and C2 joined, 2.25 pF (`doc/gm_tune.md`) | 130.21 by 74.28 |
+| `tune_null` | `res_array` | nulling resistor of the Miller capacitor, 3 rppd units of 0.5 um by 20 um (`doc/gm_tune.md`) | 5.96 by 26.36 |
+| `tune_clamp_source` | `mos` | PMOS source of the VTUNE clamp's tail copy, 7.63 um by 3.2 um (`doc/gm_tune.md`) | 14.43 by 13.02 |
+| `tune_logic_n` | `mos` | NMOS of the clamp's inverter and switch, 1 um by 0.13 um (`doc/gm_tune.md`) | 4.20 by 5.97 |
+| `tune_logic_p` | `mos` | PMOS of the clamp's inverter, 2 um by 0.13 um (`doc/gm_tune.md`) | 5.22 by 7.39 |
+| `gm_tune` | `block` | the tuning block: replica ota_fd, two Ra strings, target and drive mirrors, error amplifier, VTUNE clamp and tune_decode; no schematic, benches or layout yet (`doc/gm_tune.md`) | |
 | `spiral_g01` | `spiral` | 3 turns, w 15 um, s 3 um, dout 145 um, Ls 0.9348 nH, Rs 1.4790 ohm at 1 GHz | 156.86 by 158.86 |
 | `spiral_g02` | `spiral` | 6 turns, w 5 um, s 2 um, dout 300 um, Ls 18.9774 nH, Rs 23.0836 ohm at 1 GHz | 311.86 by 313.86 |
 | `spiral_g03` | `spiral` | 3 turns, w 5 um, s 5 um, dout 100 um, Ls 0.9424 nH, Rs 3.7168 ohm at 1 GHz | 111.86 by 113.86 |
