@@ -226,6 +226,27 @@ fn layout_walk_decides_ota() {
 }
 
 #[test]
+fn schematic_benches_and_layout_decide_the_tuning_block() {
+    let pending = "unbuilt:cell:gm_tune   the tuning block is not built yet\n";
+    let parts = ["xschem/gm_tune.sch", "benches/tune/tune_startup.cir", "src/kinds/block/layout.rs"];
+    for missing in parts {
+        let scratch = Scratch::new("tune_part_missing");
+        scratch.write("signoff/pending", pending).write("cells/gm_tune.toml", "name = \"gm_tune\"\n");
+        for part in parts.iter().filter(|part| **part != missing) {
+            scratch.write(part, "");
+        }
+        assert!(scratch.stale().is_empty(), "stale without {missing}");
+    }
+
+    let scratch = Scratch::new("tune_present");
+    scratch.write("signoff/pending", pending);
+    for part in parts {
+        scratch.write(part, "");
+    }
+    assert_eq!(scratch.stale().len(), 1);
+}
+
+#[test]
 fn folder_is_not_a_file() {
     let scratch = Scratch::new("folder_not_file");
     scratch.write("signoff/pending", "unbuilt:model:lumped   not written yet\n");

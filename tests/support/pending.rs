@@ -38,6 +38,7 @@ enum Evidence {
     Pair(&'static str),
     Guard(&'static str),
     Files(&'static [&'static str]),
+    AllFiles(&'static [&'static str]),
     Target(&'static str),
 }
 
@@ -54,7 +55,9 @@ const DECISIONS: &[(&str, Evidence)] = &[
     // The block and its schematic come first, and its layout with the block
     // kind's layout walk.
     ("cell:ota_fd", Evidence::Files(&["src/kinds/block/layout.rs"])),
-    ("cell:gm_tune", Evidence::Files(&["src/kinds/block/layout.rs"])),
+    // The tuning block's leaves come first, then its schematic, its benches
+    // and its layout, and the row stands until all three exist.
+    ("cell:gm_tune", Evidence::AllFiles(&["xschem/gm_tune.sch", "benches/tune/tune_startup.cir", "src/kinds/block/layout.rs"])),
     ("cell:gmc_lpf", Evidence::Files(&["cells/gmc_lpf.toml", "xschem/gmc_lpf.sch"])),
     ("tool:netlister", Evidence::Files(&["src/netlist/mod.rs"])),
     ("model:greenhouse", Evidence::Files(&["src/inductor/greenhouse.rs"])),
@@ -140,6 +143,7 @@ fn exists(root: &Path, evidence: Evidence) -> Result<bool, PendingError> {
             .any(|cell| cell_has("kind", "diff_pair", cell) && cell_has("pattern", pattern, cell)),
         Evidence::Guard(guard) => cells(root)?.iter().any(|cell| cell_has("guard", guard, cell)),
         Evidence::Files(paths) => paths.iter().any(|path| root.join(path).is_file()),
+        Evidence::AllFiles(paths) => paths.iter().all(|path| root.join(path).is_file()),
         Evidence::Target(target) => has_target(&read(&root.join("Makefile"))?, target),
     })
 }
