@@ -139,7 +139,7 @@ The third review of the plan ("piploom plan review", Third round) ran the kit's 
    * - R16
      - Each integrating node carries two output conductances, so H(0) = 1 / (1 + 2/A + 4/A^2), and the built transconductor's 23.9 dB gave -1.17 dB.
      - Built
-     - A cross-coupled pair with its tail at VTUNE cancels most of the output conductance. ``make biquad`` prints the four-transconductor bench at nine corners, and ``make biquad-test`` holds its DC gain at tt to the formula within 0.1 dB, with the drawn transconductor and with a copy without the cross-coupled pair.
+     - A cross-coupled pair with its tail at VTUNE cancels the output conductance, and over-cancels it at -40 C and 27 C, where an ota_fd loaded only by capacitors latches. ``make biquad`` prints the four-transconductor bench at nine corners, and ``make biquad-test`` holds its DC gain at tt to the formula within 0.1 dB, with the drawn transconductor and with a copy without the cross-coupled pair.
    * - R17
      - The offset estimate left out the tails, and the replica budget was worked at 153 mV where code 7 at the hot wcs corners drives 132.5 mV.
      - Built

@@ -1,6 +1,6 @@
 # ota_fd
 
-The fully differential transconductor of the gm-C filter ("piploom architecture", Transconductor). An NMOS input pair with split sources carries rppd degeneration Rdeg between its two tails. PMOS current sources load the outputs, a cross-coupled NMOS pair at the outputs cancels most of their conductance, and a common-mode loop of two sense pairs sets the load gates. The tail gates take VTUNE from the tuning loop, and eight switches pick the Rdeg tap that the trim code selects. This note gives the sizes, the budgets of the plan at every corner from `src/sizing/`, the benches and their figures, and the attempts at the output conductance and HD3.
+The fully differential transconductor of the gm-C filter ("piploom architecture", Transconductor). An NMOS input pair with split sources carries rppd degeneration Rdeg between its two tails. PMOS current sources load the outputs, and a common-mode loop of two sense pairs sets the load gates. A cross-coupled NMOS pair at the outputs cancels their conductance, and over-cancels it at -40 C and at 27 C, where the output conductance and the open-loop gain are negative. The tail gates take VTUNE from the tuning loop, and eight switches pick the Rdeg tap that the trim code selects. This note gives the sizes, the budgets of the plan at every corner from `src/sizing/`, the benches and their figures, and the attempts at the output conductance and HD3.
 
 ## Circuit
 
@@ -81,7 +81,7 @@ The targets are G = 261 uS, a = G Rdeg / 2 = 0.5, IBIAS = 10 uA and VCM = 0.65 V
 | fc after trim (MHz), code | 9.54, 3 | 9.88, 6 | 9.61, 6 | 9.81, 1 | 10.09, 1 | 9.54, 3 | 9.54, 3 | 9.81, 1 | 9.88, 6 |
 
 - (1 + e) a stays between 0.564 and 0.583, under the plan's 0.7.
-- The estimate of A with the cross pair is not usable. The tables hold L up to 2 um, so the 8 um cross devices are read at 2 um with the same W/L, and the kit gives the real device 48 % more current at the same VGS. The 1.8 um tail finger carries 34 % less current per um than the tables' 10 um finger. A is G over a small difference of conductances, so these errors turn its sign. The benches measure A positive and between 35.0 and 65.6 dB at all nine corners. This stays listed as `miss:sizing_gain`.
+- The estimate of A with the cross pair is not usable. The tables hold L up to 2 um, so the 8 um cross devices are read at 2 um with the same W/L, and the kit gives the real device 48 % more current at the same VGS. The 1.8 um tail finger carries 34 % less current per um than the tables' 10 um finger. A is G over a small difference of conductances, so these errors turn its sign. `ota_ac` measures the magnitude of A, 35.0 to 65.6 dB. This stays listed as `miss:sizing_gain`.
 - The sizing left to choose by itself picks a pair of 80 um by 0.5 um and other switches, because it expects the drawn pair to draw 771 uA at ss_hot. The benches measure 622 uA there (below). The drawn design stays, and the difference is listed as `miss:sizing_choice`.
 
 ## Block and schematic
@@ -146,7 +146,7 @@ Each bench is a plain ngspice deck in `benches/ota/`, run by signoff at every co
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | sf | fs | ss_cold_fast_rc | ff_hot_slow_rc |
 |---|---|---|---|---|---|---|---|---|---|---|
 | trim code | | 3 | 6 | 6 | 1 | 1 | 3 | 3 | 1 | 6 |
-| `ota_g`, G against 1 / Ra (%) | -5 to 5 | -0.09 | -6.29 | 1.52 | 8.20 | -1.97 | -0.55 | 0.40 | 6.53 | -4.07 |
+| `ota_g`, G against 1 / Ra, ideal loop (%) | -5 to 5 | -0.09 | -6.29 | 1.52 | 8.20 | -1.97 | -0.55 | 0.40 | 6.53 | -4.07 |
 | `ota_hd3` (dBc) | at most -45 | -41.98 | -47.56 | -37.31 | -38.26 | -37.16 | -41.92 | -41.99 | -38.08 | -38.16 |
 | `ota_noise`, 1 kHz to 10 MHz (uVrms) | at most 106 | 64.8 | 73.4 | 53.2 | 58.4 | 79.9 | 64.9 | 64.8 | 58.5 | 73.5 |
 | `ota_cm_pm` (degrees) | at least 60 | 78.9 | 80.1 | 78.5 | 79.7 | 79.7 | 78.8 | 78.9 | 79.1 | 79.4 |
@@ -160,8 +160,8 @@ The same run's benches printed these figures beside the rows.
 | VTUNE (V) | 0.308 | 0.350 | 0.368 | 0.284 | 0.252 | 0.328 | 0.289 | 0.363 | 0.272 |
 | G (uS) | 255.0 | 271.8 | 286.6 | 254.4 | 238.8 | 253.8 | 256.2 | 250.4 | 278.3 |
 | supply of one transconductor (uA) | 76.4 | 114.3 | 67.0 | 63.2 | 101.3 | 75.7 | 77.0 | 60.9 | 120.1 |
-| open-loop gain A into 3 pF (dB) | 56.1 | 37.7 | 57.4 | 37.2 | 35.0 | 52.1 | 65.6 | 46.5 | 35.3 |
-| output resistance a side (kohm) | 2494 | 283 | 2583 | 285 | 237 | 1592 | 7413 | 843 | 208 |
+| open-loop gain A into 3 pF, magnitude (dB) | 56.1 | 37.7 | 57.4 | 37.2 | 35.0 | 52.1 | 65.6 | 46.5 | 35.3 |
+| output resistance a side, magnitude (kohm) | 2494 | 283 | 2583 | 285 | 237 | 1592 | 7413 | 843 | 208 |
 | phase of G at 10 MHz (degrees) | -2.60 | -3.16 | -1.98 | -2.31 | -3.78 | -2.54 | -2.65 | -2.09 | -3.44 |
 | output common mode less VCM (mV) | -6.4 | -11.0 | -6.0 | -5.0 | -7.8 | -6.2 | -6.6 | -6.0 | -8.6 |
 | HD3 held, swinging (dBc) | -42.59, -41.98 | -48.96, -47.56 | -37.92, -37.31 | -39.38, -38.26 | -47.82, -37.16 | -42.50, -41.92 | -42.64, -41.99 | -39.06, -38.08 | -48.35, -38.16 |
@@ -169,9 +169,9 @@ The same run's benches printed these figures beside the rows.
 | noise density at 1 MHz (nV/rtHz) | 20.6 | 23.4 | 16.9 | 18.6 | 25.4 | 20.6 | 20.6 | 18.6 | 23.4 |
 | common-mode unity gain (MHz) | 10.42 | 10.18 | 11.49 | 9.66 | 9.68 | 10.36 | 10.50 | 10.36 | 10.85 |
 
-Five transconductors and 50 uA of reference branches would draw 432 uA at tt, 622 uA at ss_hot, 556 uA at ff_hot and 650 uA at ff_hot_slow_rc, inside the plan's 450 and 700 uA.
+Five transconductors and 50 uA of reference branches would draw 432 uA at tt, 622 uA at ss_hot, 556 uA at ff_hot and 650 uA at ff_hot_slow_rc, inside the plan's 450 and 700 uA. These are the ideal loop's figures. With the drawn tuning block the parts draw 805 uA at ss_hot ("gm_tune", Figures while designing).
 
-- **G at the trim's code.** The row misses at ss_hot (-6.29 %), ff_cold (8.20 %) and ss_cold_fast_rc (6.53 %). At the middle code it held within -4.96 to 4.76 %. The replica is driven with 4 IBIAS Ra, 170 mV at code 1 and the bcs corners, and its large-signal G stands off the small-signal G of the transconductors. The row is listed as `piploom:spec:ota_g/schematic`.
+- **G at the trim's code.** These are the figures of the ideal loop in `benches/ota/tuning.inc`, which held the replica about 7 % under 4 IBIAS. The drawn block's figures are in "gm_tune", Figures while designing. With the ideal loop the row misses at ss_hot (-6.29 %), ff_cold (8.20 %) and ss_cold_fast_rc (6.53 %). At the middle code it held within -4.96 to 4.76 %. The replica is driven with 4 IBIAS Ra, 170 mV at code 1 and the bcs corners, and its large-signal G stands off the small-signal G of the transconductors. The row is listed as `piploom:spec:ota_g/schematic`.
 - **HD3.** The swinging form is worse at every corner, by 10 dB at the hot ff corners, where the pair's VDS falls to 0.105 V at the signal's peak. The held form misses at the cold corners, where the pair runs near weak inversion and the signal current of 13 uA a side is more than half its bias.
 
 ### Four transconductors
@@ -231,7 +231,7 @@ An NMOS pair with crossed gates at the outputs and a tail at VTUNE. We swept its
 | 1 um by 4 um, 2.4 um by 2 um | 32.6 | |
 | 4 fingers of 1 um by 8 um, 1.8 um by 2 um | 35.1 | kept, its held and swinging HD3 within 1 dB of the part without it |
 
-The kept pair's A at the trim's code is in Rows at nine corners. At the middle code the real part of the open-loop gain stayed positive at every corner, so the output conductance is not overcancelled and the transconductor alone does not latch. By its gate area of 32 um2 a side the cross pair adds roughly 0.3 pF to each output. Smaller devices of 4 fingers of 0.5 um by 4 um or of 0.25 um by 2 um gave the biquad the same DC gain within 0.04 dB, HD3 within 1 dB and f3db 5 to 9 % higher. The biquad's HD3 is 0.5 to 1.9 dB worse than without the cross pair at every corner.
+The kept pair's A at the trim's code is in Rows at nine corners. With VTUNE from gm_tune the output conductance is negative at -40 C and at 27 C, so an ota_fd loaded only by capacitors latches. In the filter the damping transconductors hold it, and in gm_tune the tuning loop does. By its gate area of 32 um2 a side the cross pair adds roughly 0.3 pF to each output. Smaller devices of 4 fingers of 0.5 um by 4 um or of 0.25 um by 2 um gave the biquad the same DC gain within 0.04 dB, HD3 within 1 dB and f3db 5 to 9 % higher. The biquad's HD3 is 0.5 to 1.9 dB worse than without the cross pair at every corner.
 
 ### Attempt 3: a smaller pair with the cross-coupled pair
 
